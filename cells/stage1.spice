@@ -25,9 +25,4 @@ XMLA sa vbn vss vss sg13_hv_nmos w=30u l=8u         $ 15 uA, 240 um2 a side for 
 XMLB sb vbn vss vss sg13_hv_nmos w=30u l=8u
 XMSA sa vcmfb vss vss sg13_hv_nmos w=10u l=8u       $ 5 uA steered by the common-mode loop
 XMSB sb vcmfb vss vss sg13_hv_nmos w=10u l=8u
-
-* wire load estimate, removed once drawn
-CWOP o1p vss 30f
-CWON o1n vss 30f
-CWT tail vss 40f
 .ends stage1

@@ -39,12 +39,6 @@ XSFPN fbp st vcmo vss sg13_hv_nmos w=1u l=0.6u     $ 5.5 kohm at 1.65 V (tt) aga
 XSFPP fbp stb vcmo vdd sg13_hv_pmos w=1u l=0.5u     $ 27 kohm at 1.65 V (tt), beside the NMOS's 5.5 kohm
 XSFNN fbn st vcmo vss sg13_hv_nmos w=1u l=0.6u
 XSFNP fbn stb vcmo vdd sg13_hv_pmos w=1u l=0.5u
-
-* wire load estimate, removed once drawn
-CWXP xp vss 60f
-CWXN xn vss 60f
-CWIP cinp vss 80f
-CWIN cinn vss 80f
 .ends capnet
 """
 
