@@ -10,23 +10,27 @@ XMP vbp vbp vdd vdd sg13_hv_pmos w=5u l=2u        $ 5 uA unit of every PMOS sour
 XMPC vbnc vbp vdd vdd sg13_hv_pmos w=5u l=2u      $ 5 uA into the cascode diode
 
 * NMOS cascode gate
-XMC vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u        $ Vgs near 1.25 V, loads at about 0.35 V
+XMC vbnc vbnc vss vss sg13_hv_nmos w=1u l=5u        $ 1.34 to 1.38 V: load drains at 0.39 to 0.48 V, 0.14 V past saturation at every corner
 
-* divider: vcmo, vcmi and vbpc
-* Twelve equal rhigh segments set vcmo = vdd/2, vcmi = vdd/3 and vbpc = vdd/6,
-* so the output, input and cascode levels track the supply.
-XR12 vdd d11 vss rhigh w=0.5u l=25.5u               $ 83 kohm a segment, 3.3 uA in all
-XR11 d11 d10 vss rhigh w=0.5u l=25.5u
-XR10 d10 d9 vss rhigh w=0.5u l=25.5u
-XR9 d9 d8 vss rhigh w=0.5u l=25.5u
-XR8 d8 d7 vss rhigh w=0.5u l=25.5u
-XR7 d7 vcmo vss rhigh w=0.5u l=25.5u
-XR6 vcmo d5 vss rhigh w=0.5u l=25.5u
-XR5 d5 vcmi vss rhigh w=0.5u l=25.5u
-XR4 vcmi d3 vss rhigh w=0.5u l=25.5u
-XR3 d3 vbpc vss rhigh w=0.5u l=25.5u
-XR2 vbpc d1 vss rhigh w=0.5u l=25.5u
-XR1 d1 vss vss rhigh w=0.5u l=25.5u
+* divider: vcmi and vbpc
+* Six equal rhigh segments set vcmi = vdd/3 and vbpc = vdd/6, so the input and
+* cascode levels track the supply. The replica below loads this divider only.
+XR6 vdd d5 vss rhigh w=0.5u l=51.5u                 $ 167 kohm a segment, 3.3 uA in all
+XR5 d5 d4 vss rhigh w=0.5u l=51.5u
+XR4 d4 vcmi vss rhigh w=0.5u l=51.5u
+XR3 vcmi d2 vss rhigh w=0.5u l=51.5u
+XR2 d2 vbpc vss rhigh w=0.5u l=51.5u
+XR1 vbpc vss vss rhigh w=0.5u l=51.5u
+
+* divider: vcmo
+* Its own string, which nothing but the common-mode amplifier's gates loads,
+* so vcmo is vdd/2 to the segments' matching.
+XRO6 vdd h5 vss rhigh w=0.5u l=51.5u                $ 167 kohm a segment, 3.3 uA in all
+XRO5 h5 h4 vss rhigh w=0.5u l=51.5u
+XRO4 h4 vcmo vss rhigh w=0.5u l=51.5u
+XRO3 vcmo h2 vss rhigh w=0.5u l=51.5u
+XRO2 h2 h1 vss rhigh w=0.5u l=51.5u
+XRO1 h1 vss vss rhigh w=0.5u l=51.5u
 
 * pseudo-resistor replica
 * The replica takes 0.5 uA out of vcmi and XMPI puts the same current back, so
@@ -37,7 +41,7 @@ XMRR vpr vpr vcmi vcmi sg13_hv_pmos w=100u l=0.5u   $ W/L 200, weak inversion at
 XMNR vpr ibias vss vss sg13_hv_nmos w=1u l=8u       $ 0.5 uA, a tenth of the reference
 
 * decoupling
-* The divider taps are 170 kohm nodes that the chopped capacitors kick every
+* The divider taps are 220 to 250 kohm nodes that the chopped capacitors kick every
 * half period, so each is held by a capacitor to its own return.
 XCDO vcmo vss cap_cmim w=30u l=30u                  $ 1.4 pF
 XCDI vcmi vss cap_cmim w=30u l=30u

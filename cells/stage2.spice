@@ -3,8 +3,8 @@
 
 * common-source halves
 * g2p drives outn and g2n drives outp, so the stage inverts.
-XM2P outn g2p vss vss sg13_hv_nmos w=6u l=1u        $ 20 uA at Vgs 0.88 V, gm/ID 7.2 at tt (gm/ID tables)
-XM2N outp g2n vss vss sg13_hv_nmos w=6u l=1u
+XM2P outn g2p vss vss sg13_hv_nmos w=4u l=1u        $ 20 uA at Vgs 0.93 V tt, 0.86 V ff_hot: room for stage1's NMOS cascode and load
+XM2N outp g2n vss vss sg13_hv_nmos w=4u l=1u
 XL2P outn vbp vdd vdd sg13_hv_pmos w=20u l=2u       $ 20 uA, four times the reference
 XL2N outp vbp vdd vdd sg13_hv_pmos w=20u l=2u
 
