@@ -23,6 +23,12 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vdd inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
+* unloaded copy of the bridge, for the gain referred to its open-circuit imbalance
+R5 vdd bp {5k*(1-dlt/2)}
+R6 bp 0 {5k*(1+dlt/2)}
+R7 vdd bn {5k*(1+dlt/2)}
+R8 bn 0 {5k*(1-dlt/2)}
+
 Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
@@ -31,12 +37,12 @@ CLn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(inp) v(inn) v(outp) v(outn)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 tran 20n 300u
-wrdata gain_pos.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+wrdata gain_pos.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 alterparam vin=-5m
 reset
 tran 20n 300u
-wrdata gain_neg.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+wrdata gain_neg.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 .endc
 .end

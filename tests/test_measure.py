@@ -223,6 +223,35 @@ def test_settling_time_counts_last_entry_into_band():
     assert measure.settling_time(t, y, 1.0, 0.01, 0.5) == pytest.approx(1.9, abs=1e-9)
 
 
+def kicked_record(kick_rise, kick_fall, tau=0.2e-6, level=0.5, periods=6):
+    """A level kicked by kick_rise after each rising edge and kick_fall after each falling edge."""
+    t = np.linspace(0, periods * PERIOD, periods * 4000 + 1)
+    edges = np.arange(1, 2 * periods) * PERIOD / 2
+    y = np.full_like(t, level)
+    for k, edge in enumerate(edges):
+        size = kick_rise if k % 2 == 0 else kick_fall
+        after = t >= edge
+        y[after] = level + size * np.exp(-(t[after] - edge) / tau)
+    return t, y, edges, tau
+
+
+@pytest.mark.parametrize("kicks", [(0.2, 0.02), (0.02, 0.2)])
+def test_edge_settling_worst_in_both_orders(kicks):
+    t, y, edges, tau = kicked_record(*kicks)
+    # 0.2 V on a 0.5 V level falls into the 0.5 mV band after tau ln(400)
+    assert measure.edge_settling(t, y, edges, 1e-3, 50e-9) == pytest.approx(tau * np.log(400), rel=1e-2)
+
+
+def test_edge_settling_bad_input_fails():
+    t, y, edges, _ = kicked_record(0.2, 0.2)
+    with pytest.raises(ValueError, match="two clock edges"):
+        measure.edge_settling(t, y, edges[:1], 1e-3, 50e-9)
+    with pytest.raises(ValueError, match="guard"):
+        measure.edge_settling(t, y, edges, 1e-3, PERIOD)
+    with pytest.raises(ValueError, match="tolerance"):
+        measure.edge_settling(t, 0 * y, edges, 1e-3, 50e-9)
+
+
 def test_settling_time_never_settled_fails():
     t = np.linspace(0, 10, 101)
     with pytest.raises(ValueError, match="never settled"):

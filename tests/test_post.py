@@ -24,9 +24,13 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def record(t, vin, vout, common=VDD / 2, ripple=0.0):
-    """Bridge and outputs with a ripple at the clock frequency."""
+def record(t, vin, vout, common=VDD / 2, ripple=0.0, vopen=None):
+    """Bridge and outputs with a ripple at the clock frequency.
+
+    vopen is the unloaded replica bridge's imbalance, 0.5 % above the pins' by default.
+    """
     out = vout + ripple * np.sin(2 * np.pi * t / PERIOD)
+    vopen = 1.005 * vin if vopen is None else vopen
     return {
         "time": t,
         "v(clk)": clock(t),
@@ -34,7 +38,19 @@ def record(t, vin, vout, common=VDD / 2, ripple=0.0):
         "v(inn)": VDD / 2 - vin / 2 + 0 * t,
         "v(outp)": common + out / 2,
         "v(outn)": common - out / 2,
+        "v(bp)": VDD / 2 + vopen / 2 + 0 * t,
+        "v(bn)": VDD / 2 - vopen / 2 + 0 * t,
     }
+
+
+def kicked(t, level, kicks, tau):
+    """level, kicked by kicks[0] times level after each rising clock edge and kicks[1] after each falling one."""
+    half = PERIOD / 2
+    since = t % half
+    rising = (t % PERIOD) >= half
+    size = np.where(rising, kicks[0], kicks[1])
+    kick = np.where(t >= half, size * np.exp(-since / tau), 0.0)
+    return level * (1 + kick)
 
 
 def time_grid(periods=14, points=400):
@@ -48,7 +64,32 @@ def test_gain_known_answer(tmp_path):
     figures = post.gain(tmp_path)
     # the 2 mV output offset cancels between the steps; the ripple averages out
     assert figures["gain"] == pytest.approx(31.0, rel=1e-4)
+    assert figures["gain_bridge"] == pytest.approx(31.0 / 1.005, rel=1e-4)
     assert figures["vocm_err_mv"] == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("kicks", [(0.4, 0.1), (0.1, 0.4)])
+def test_gain_edge_settling_worst_in_both_orders(tmp_path, kicks):
+    t = time_grid(points=4000)
+    tau = 0.3e-6
+    positive = record(t, 5e-3, 0.0)
+    negative = record(t, -5e-3, 0.0)
+    for columns, level in ((positive, 0.16), (negative, -0.16)):
+        out = kicked(t, level, kicks, tau)
+        columns["v(outp)"] = VDD / 2 + out / 2
+        columns["v(outn)"] = VDD / 2 - out / 2
+    write(tmp_path / "gain_pos.txt", positive)
+    write(tmp_path / "gain_neg.txt", negative)
+    # the larger kick, 40 % of the level, decays into 0.1 % in tau ln(400)
+    assert post.gain(tmp_path)["t_edge_us"] == pytest.approx(tau * np.log(400) * 1e6, rel=1e-2)
+
+
+def test_gain_refuses_swapped_bridge(tmp_path):
+    t = time_grid()
+    write(tmp_path / "gain_pos.txt", record(t, 5e-3, 0.16, vopen=-5e-3))
+    write(tmp_path / "gain_neg.txt", record(t, -5e-3, -0.16, vopen=5e-3))
+    with pytest.raises(ValueError, match="open-circuit"):
+        post.gain(tmp_path)
 
 
 @pytest.mark.parametrize("first, second", [(0.01, -0.04), (-0.04, 0.01)])
@@ -93,6 +134,22 @@ def test_offset_known_answer(tmp_path):
     assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
     # largest excursion of one output: half of 1.6 mV plus half of the 10 mV ripple
     assert figures["excursion_mv"] == pytest.approx(0.8 + 5.0, rel=1e-3)
+    assert figures["vocm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_offset_phase_ends_and_common_mode(tmp_path):
+    # fine grid, because the square wave's steps are not ramped
+    t = time_grid(points=4000)
+    columns = offset_record(t, 2e-3, 0.0, 0.0)
+    square = np.where((t % PERIOD) < PERIOD / 2, 6e-3, -6e-3)
+    columns["v(outp)"] = VDD / 2 - 12e-3 + (2e-3 + square) / 2
+    columns["v(outn)"] = VDD / 2 - 12e-3 - (2e-3 + square) / 2
+    write(tmp_path / "offset.txt", columns)
+    figures = post.offset(tmp_path)
+    # phase 1 ends at 8 mV and phase 2 at -4 mV; the common mode sits 12 mV low
+    assert figures["phase_diff_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["vocm_err_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["vos_uv"] == pytest.approx(2e-3 / 32 * 1e6, rel=1e-3)
 
 
 def test_offset_needs_ten_whole_periods(tmp_path):

@@ -319,6 +319,30 @@ def settling_time(t, y, final, tolerance, t0):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t0)
 
 
+def edge_settling(t, y, t_edges, rel_tolerance, guard):
+    """Longest time after a clock edge before y stays within rel_tolerance of its phase-end value.
+
+    Each half period runs from one edge of t_edges (rising and falling
+    together, in time order) to the next. Its settled value is y at `guard`
+    before the next edge, and the band is rel_tolerance of that value's
+    magnitude. Raises ValueError for fewer than two edges, a zero settled
+    value or a guard not shorter than every half period.
+    """
+    t, y = _trace(t, y)
+    edges = np.sort(_edges(t_edges, t))
+    if len(edges) < 2:
+        raise ValueError("need at least two clock edges")
+    if guard <= 0 or guard >= np.min(np.diff(edges)):
+        raise ValueError(f"guard {guard!r} must be positive and shorter than every half period")
+    longest = 0.0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        end = stop - guard
+        final = float(np.interp(end, t, y))
+        times, values = _segment(t, y, start, end)
+        longest = max(longest, settling_time(times, values, final, rel_tolerance * abs(final), start))
+    return longest
+
+
 # noise
 
 def _log_interp(f0, freq, values, what):

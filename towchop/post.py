@@ -13,6 +13,8 @@ from . import measure
 GAIN = 32.0
 PERIODS = 10
 FCHOP_PERIODS_SUPPLY = 5
+EDGE_TOLERANCE = 1e-3
+EDGE_GUARD = 50e-9
 
 
 def corner_vdd():
@@ -54,39 +56,82 @@ def held_output(folder):
     return {"vod_mv": abs(float(match.group(1))) * 1e3}
 
 
-def steps(folder, positive, negative):
-    """Differential output and input, averaged over whole periods, for both signs."""
+def clock_edges_all(data):
+    """Every clock edge, rising and falling, in time order."""
+    clk = data["v(clk)"]
+    threshold = 0.5 * (clk.max() + clk.min())
+    both = [measure.clock_edges(data["time"], clk, threshold, edge) for edge in ("rising", "falling")]
+    return np.sort(np.concatenate(both))
+
+
+def steps(folder, positive, negative, extra=()):
+    """Differential output and input, averaged over whole periods, for both signs.
+
+    Each entry is (output, input, output common mode, {extra name: average}, edge settling).
+    """
     result = []
     for name in (positive, negative):
-        data = measure.read_wrdata(Path(folder) / name, ["v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+        data = measure.read_wrdata(
+            Path(folder) / name, ["v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", *extra]
+        )
         t = data["time"]
         edges = falling_edges(data)
-        out = measure.period_average(t, data["v(outp)"] - data["v(outn)"], edges, PERIODS)
+        out = data["v(outp)"] - data["v(outn)"]
+        average = measure.period_average(t, out, edges, PERIODS)
         inp = measure.period_average(t, data["v(inp)"] - data["v(inn)"], edges, PERIODS)
         common = measure.period_average(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), edges, PERIODS)
-        result.append((out, inp, common))
+        others = {column: measure.period_average(t, data[column], edges, PERIODS) for column in extra}
+        start, stop = measure.period_window(t, edges, PERIODS)
+        window = clock_edges_all(data)
+        window = window[(window >= start - 1e-12) & (window <= stop + 1e-12)]
+        settle = measure.edge_settling(t, out, window, EDGE_TOLERANCE, EDGE_GUARD)
+        result.append((average, inp, common, others, settle))
     return result
 
 
 def gain(folder):
-    (out_p, in_p, cm_p), (out_n, in_n, cm_n) = steps(folder, "gain_pos.txt", "gain_neg.txt")
+    (out_p, in_p, cm_p, bridge_p, settle_p), (out_n, in_n, cm_n, bridge_n, settle_n) = steps(
+        folder, "gain_pos.txt", "gain_neg.txt", extra=("v(bp)", "v(bn)")
+    )
     if in_p <= 0 or in_n >= 0:
         raise ValueError(f"bridge inputs have the wrong signs ({in_p}, {in_n})")
+    open_p = bridge_p["v(bp)"] - bridge_p["v(bn)"]
+    open_n = bridge_n["v(bp)"] - bridge_n["v(bn)"]
+    if open_p <= 0 or open_n >= 0:
+        raise ValueError(f"open-circuit bridge has the wrong signs ({open_p}, {open_n})")
     half = corner_vdd() / 2
     _, cm_err = measure.worst({"pos": cm_p - half, "neg": cm_n - half})
     return {
         "gain": (out_p - out_n) / (in_p - in_n),
+        "gain_bridge": (out_p - out_n) / (open_p - open_n),
         "vocm_err_mv": abs(cm_err) * 1e3,
+        "t_edge_us": max(settle_p, settle_n) * 1e6,
     }
 
 
 def fullscale(folder):
-    (out_p, in_p, _), (out_n, in_n, _) = steps(folder, "full_pos.txt", "full_neg.txt")
+    (out_p, in_p, _, _, _), (out_n, in_n, _, _, _) = steps(folder, "full_pos.txt", "full_neg.txt")
     if in_p <= 0 or in_n >= 0:
         raise ValueError(f"bridge inputs have the wrong signs ({in_p}, {in_n})")
     errors = {"pos": out_p / (GAIN * in_p) - 1, "neg": out_n / (GAIN * in_n) - 1}
     _, worst = measure.worst(errors)
     return {"err_pct": abs(worst) * 100}
+
+
+def phase_end_difference(t, out, clk, falls):
+    """Largest |end of phase 1 - end of the phase 2 that follows| over the last PERIODS periods."""
+    rises = measure.clock_edges(t, clk, 0.5 * (clk.max() + clk.min()), "rising")
+    phase1, phase2 = measure.phase_end_values(t, out, rises, falls, EDGE_GUARD)
+    kept_rises = rises[rises - EDGE_GUARD >= t[0]]
+    kept_falls = falls[falls - EDGE_GUARD >= t[0]]
+    pairs = [
+        (phase1[i], phase2[j])
+        for i, rise in enumerate(kept_rises)
+        for j in np.nonzero(kept_falls > rise)[0][:1]
+    ]
+    if len(pairs) < PERIODS:
+        raise ValueError(f"only {len(pairs)} whole periods to compare phase ends over")
+    return max(abs(first - second) for first, second in pairs[-PERIODS:])
 
 
 def offset(folder):
@@ -107,6 +152,8 @@ def offset(folder):
         "xdiff_uv": measure.period_average(t, data["v(xdut.xp)"] - data["v(xdut.xn)"], edges, PERIODS) * 1e6,
         "excursion_mv": excursion * 1e3,
         "ripple_mv": measure.tone_amplitude(t, out, edges, PERIODS) * 1e3,
+        "phase_diff_mv": phase_end_difference(t, out, data["v(clk)"], edges) * 1e3,
+        "vocm_err_mv": abs(measure.period_average(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), edges, PERIODS) - half) * 1e3,
         "average_from_us": start * 1e6,
     }
 
@@ -146,19 +193,7 @@ def startup(folder):
     t_settled = ends[bad[-1] + 1] if len(bad) else ends[0]
 
     # phase ends over ten periods after release (R1)
-    rises = measure.clock_edges(t, data["v(clk)"], 0.5 * (data["v(clk)"].max() + data["v(clk)"].min()), "rising")
-    guard = 50e-9
-    phase1, phase2 = measure.phase_end_values(t, out, rises, edges, guard)
-    kept_rises = rises[rises - guard >= t[0]]
-    kept_falls = edges[edges - guard >= t[0]]
-    pairs = [
-        (phase1[i], phase2[j])
-        for i, rise in enumerate(kept_rises)
-        for j in np.nonzero(kept_falls > rise)[0][:1]
-    ]
-    if len(pairs) < PERIODS:
-        raise ValueError(f"only {len(pairs)} whole periods to compare phase ends over")
-    phase_diff = max(abs(first - second) for first, second in pairs[-PERIODS:])
+    phase_diff = phase_end_difference(t, out, data["v(clk)"], edges)
 
     # input common mode against vcmi after release
     xcm = 0.5 * (data["v(xdut.xp)"] + data["v(xdut.xn)"]) - data["v(xdut.vcmi)"]
