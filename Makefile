@@ -1,26 +1,43 @@
 # towchop: chopper-stabilised capacitively coupled instrumentation amplifier
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, which works both
+# where python3 is the distribution's own (pip refused) and where it is pip-writable.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PACKAGES := numpy matplotlib pytest gdstk klayout
+
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells tables demo test pytest signoff r2 clean
+.PHONY: all setup cells layout tables demo test pytest signoff r2 clean
 
 all: cells test
 
-cells:
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV) || \
+		{ apt-get install -y -qq python3-venv && python3 -m venv --system-site-packages $(VENV); }
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+cells: setup
 	$(PYTHON) scripts/capnet.py
 
-tables:
+layout: setup
+	$(PYTHON) layout/core.py
+
+tables: setup
 	$(PYTHON) -m towchop.tables --corner all --out tables
 
-demo:
+demo: setup
 	$(PYTHON) -m towchop.demo
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup layout
 	@mkdir -p build
 	@for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
@@ -28,7 +45,7 @@ signoff:
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: cells pytest signoff
+test: cells layout pytest signoff
 
 clean:
 	rm -rf build
