@@ -10,7 +10,7 @@ PACKAGES := numpy matplotlib pytest gdstk klayout
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout tables demo test pytest signoff r2 clean
+.PHONY: all setup cells layout rules tables demo test pytest signoff r2 clean
 
 all: cells test
 
@@ -27,6 +27,10 @@ cells: setup
 
 layout: setup
 	$(PYTHON) layout/core.py
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout
+	$(PYTHON) scripts/rules.py build/gds/chop_in.gds build/gds/chop_fb.gds build/gds/capnet.gds build/gds/stage1.gds build/gds/cmfb.gds
 
 tables: setup
 	$(PYTHON) -m towchop.tables --corner all --out tables
@@ -45,7 +49,7 @@ signoff: setup layout
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: cells layout pytest signoff
+test: cells layout rules pytest signoff
 
 clean:
 	rm -rf build

@@ -17,9 +17,9 @@ XMC vbnc vbnc vss vss sg13_hv_nmos w=1u l=5u        $ 1.34 to 1.38 V: load drain
 * cascode levels track the supply. The replica below loads this divider only.
 XR6 vdd d5 vss rhigh w=0.5u l=51.5u                 $ 167 kohm a segment, 3.3 uA in all
 XR5 d5 d4 vss rhigh w=0.5u l=51.5u
-XR4 d4 vcmi vss rhigh w=0.5u l=51.5u
-XR3 vcmi d2 vss rhigh w=0.5u l=51.5u
-XR2 d2 vbpc vss rhigh w=0.5u l=51.5u
+XR4 d4 d3 vss rhigh w=0.5u l=51.5u
+XR3 d3 vcmi vss rhigh w=0.5u l=51.5u
+XR2 vcmi vbpc vss rhigh w=0.5u l=51.5u
 XR1 vbpc vss vss rhigh w=0.5u l=51.5u
 
 * divider: vcmo

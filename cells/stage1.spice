@@ -2,7 +2,7 @@
 .subckt stage1 vdd vss xp xn o1p o1n vbp vbpc vbnc vbn vcmfb
 
 * tail
-XMT tail vbp vdd vdd sg13_hv_pmos w=40u l=2u        $ 40 uA, eight times the 5 uA reference
+XMT tail vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4        $ 40 uA, eight times the 5 uA reference
 
 * input pair, common centroid ABBA
 * Each device sits in the tail's well, so the pair has no body effect and keeps
@@ -13,16 +13,16 @@ XMB2 db xn tail tail sg13_hv_pmos w=75u l=1u ng=8
 XMA2 da xp tail tail sg13_hv_pmos w=75u l=1u ng=8
 
 * PMOS cascodes
-XMCA o1n vbpc da da sg13_hv_pmos w=20u l=1u         $ well on source, holds pair Vsd near 0.5 V
-XMCB o1p vbpc db db sg13_hv_pmos w=20u l=1u
+XMCA o1n vbpc da da sg13_hv_pmos w=20u l=1u ng=2         $ well on source, holds pair Vsd near 0.5 V
+XMCB o1p vbpc db db sg13_hv_pmos w=20u l=1u ng=2
 
 * NMOS cascodes
-XMNA o1n vbnc sa vss sg13_hv_nmos w=10u l=1u        $ Vds of the loads near 0.3 V
-XMNB o1p vbnc sb vss sg13_hv_nmos w=10u l=1u
+XMNA o1n vbnc sa vss sg13_hv_nmos w=10u l=1u ng=2        $ 0.15 V past saturation at ff_hot with o1 at stage2's Vgs
+XMNB o1p vbnc sb vss sg13_hv_nmos w=10u l=1u ng=2
 
 * loads: fixed and steered parts
-XMLA sa vbn vss vss sg13_hv_nmos w=30u l=8u         $ 15 uA, 240 um2 a side for flicker
-XMLB sb vbn vss vss sg13_hv_nmos w=30u l=8u
-XMSA sa vcmfb vss vss sg13_hv_nmos w=10u l=8u       $ 5 uA steered by the common-mode loop
-XMSB sb vcmfb vss vss sg13_hv_nmos w=10u l=8u
+XMLA sa vbn vss vss sg13_hv_nmos w=30u l=8u ng=6         $ 15 uA, 240 um2 a side for flicker; 5 um fingers as drawn
+XMLB sb vbn vss vss sg13_hv_nmos w=30u l=8u ng=6
+XMSA sa vcmfb vss vss sg13_hv_nmos w=10u l=8u ng=2       $ 5 uA steered by the common-mode loop
+XMSB sb vcmfb vss vss sg13_hv_nmos w=10u l=8u ng=2
 .ends stage1

@@ -120,6 +120,10 @@ foreach ch in fb md
     let hi = vecmax(nov21)
   end
   let dlen = vecmax(abs(len2 - len1))
+  let end1_{$ch} = end1
+  let start2_{$ch} = start2
+  let end2_{$ch} = end2
+  let start1_{$ch} = start1
   if lo < nov_min
     let nov_min = lo
   end
@@ -136,6 +140,22 @@ foreach ch in fb md
   echo "nov_{$ch}_max_ns = $&hi_ns"
   echo "phase_diff_{$ch}_ns = $&dlen_ns"
 end
+
+* skew: spread of the same edge over the three choppers
+let skew = 0
+foreach edge end1 start2 end2 start1
+  let early = {$edge}_in
+  let late = {$edge}_in
+  foreach ch fb md
+    let early = early + (({$edge}_{$ch} - early) lt 0)*({$edge}_{$ch} - early)
+    let late = late + (({$edge}_{$ch} - late) gt 0)*({$edge}_{$ch} - late)
+  end
+  if vecmax(late - early) > skew
+    let skew = vecmax(late - early)
+  end
+end
+let skew_ns = skew*1e9
+echo "skew_ns = $&skew_ns"
 
 * mean supply current over four whole periods
 let idd = -1

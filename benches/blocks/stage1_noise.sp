@@ -1,6 +1,5 @@
 stage1 block noise: flicker and thermal share of each device at 50 kHz
 *cells: stage1 bias cmfb
-.param vo1=0.85
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -17,10 +16,14 @@ Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
 * common-mode amplifier at its balance point, for vcmfb
 Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb cmfb
 
+* output level: a copy of stage2's NMOS at its 20 uA
+XML2 lvl vbp vdd vdd sg13_hv_pmos w=20u l=2u
+XM2 lvl lvl 0 0 sg13_hv_nmos w=4u l=1u
+Elvl o1dc 0 lvl 0 1
+
 * outputs held at DC only
 * 1 MH is above 3e10 ohm at 5 kHz, far above the stage's output resistance, so
-* the outputs sit at vo1 in the operating point and are free at the noise points.
-Vo1 o1dc 0 {vo1}
+* the outputs sit at stage2's level in the operating point and are free at the noise points.
 Lop o1p o1dc 1meg
 Lon o1n o1dc 1meg
 
