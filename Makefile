@@ -62,8 +62,22 @@ r2:
 
 # recorded block runs, outside CI
 REC ?= /tmp/towchop_rec
+JOBS ?= 4
+CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold
 
-.PHONY: r3 r5 stress
+.PHONY: r3 r5 stress clkgen crossings spreads
+
+crossings: setup layout
+	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
+
+spreads: setup layout
+	signoff sim signoff/towchop.toml offset --corner tt --samples 24 --at temp=27 -j $(JOBS) --out $(REC)/offset24
+	signoff sim runs/spreads.toml gain --corner tt --samples 8 -j $(JOBS) --out $(REC)/gain8
+
+clkgen: setup
+	for corner in tt ss_cold ff_hot; do \
+		$(PYTHON) -m towchop.blocks clkgen --corner $$corner --folder $(REC)/clkgen_$$corner || exit 1; \
+	done
 
 r3:
 	$(PYTHON) -m towchop.blocks stage1_noise --corner ff_hot --folder $(REC)/stage1_noise_ff_hot

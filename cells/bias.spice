@@ -1,4 +1,6 @@
 * Bias of towchop
+* vdd 3.0 to 3.6 V, 17 uA from vdd plus the 5 uA into ibias at tt. vbp 1.89 to 2.66 V, vbnc 1.34 to 1.38 V,
+* vcmi = vdd/3 (1.03 to 1.21 V), vbpc = vdd/6, vcmo = vdd/2 within 5 mV, vpr 0.40 to 0.93 V (ss_cold to ff_hot).
 .subckt bias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo
 
 * NMOS reference

@@ -1,4 +1,5 @@
 * chop_fb: feedback chopper, output to Cfb
+* No static current. a, b at the outputs (vdd/2 plus or minus 0.25 V); c, d on the Cfb bottom plates; gates full vdd swing.
 .subckt chop_fb a b c d ph1 ph1b ph2 ph2b vdd vss
 
 * phase 1, straight

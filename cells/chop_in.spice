@@ -1,4 +1,5 @@
 * chop_in: input chopper, bridge to Cin
+* No static current. a, b at the bridge outputs (vdd/2); c, d on the Cin bottom plates; gates full vdd swing.
 .subckt chop_in a b c d ph1 ph1b ph2 ph2b vdd vss
 
 * phase 1, straight

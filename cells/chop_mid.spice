@@ -1,4 +1,5 @@
 * chop_mid: inner chopper, stage1 outputs to stage2 gates
+* No static current. a, b at stage1's outputs, c, d at stage2's gates (0.85 V ff_hot to 0.99 V ss_cold); gates full vdd swing.
 .subckt chop_mid a b c d ph1 ph1b ph2 ph2b vdd vss
 
 * phase 1, straight

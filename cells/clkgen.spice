@@ -1,4 +1,5 @@
 * clkgen: chopper clock, level shifters and non-overlapping drivers
+* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.4 uA mean at tt. clk, chop_en, settle at vddd levels; every output swings vdd.
 
 * gates
 .subckt clkgen_inv a y vdd vss wn=1u wp=1u lenn=0.6u lenp=0.5u

@@ -1,4 +1,6 @@
 * Common-mode feedback amplifier of towchop
+* vdd 3.0 to 3.6 V, 8 uA at tt. outp, outn at vdd/2 plus or minus 0.25 V; vcmfb 0.81 V ff_hot to 0.98 V ss_cold,
+* the gate level of stage1's steered loads.
 .subckt cmfb vdd vss outp outn vcmo vbp vcmfb
 
 * tails

@@ -1,4 +1,6 @@
 * First stage of towchop: telescopic cascode, PMOS input
+* vdd 3.0 to 3.6 V, 42 uA at tt. Inputs at vcmi (1.03 to 1.21 V); outputs at stage2's Vgs (0.85 V ff_hot to 0.99 V ss_cold);
+* tail node 1.76 to 1.86 V, load drains 0.39 to 0.48 V.
 .subckt stage1 vdd vss xp xn o1p o1n vbp vbpc vbnc vbn vcmfb
 
 * tail

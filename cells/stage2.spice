@@ -1,4 +1,5 @@
 * Second stage of towchop: Miller integrator halves
+* vdd 3.0 to 3.6 V, 40 uA at tt. Gates at 0.85 V ff_hot to 0.99 V ss_cold; outputs at vdd/2 plus or minus 0.25 V into 2 pF each.
 .subckt stage2 vdd vss g2p g2n outp outn vbp st stb
 
 * common-source halves

@@ -1,4 +1,5 @@
 * towchop: chopper-stabilised capacitively coupled instrumentation amplifier
+* vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 110 uA at tt. Inputs near vdd/2; outputs at vdd/2 plus or minus 0.25 V.
 .subckt towchop vdd vss vddd ibias clk chop_en settle inp inn outp outn
 
 * clocks
