@@ -2,6 +2,7 @@
 
 # Python packages live in a virtual environment under build/, which works both
 # where python3 is the distribution's own (pip refused) and where it is pip-writable.
+SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -10,7 +11,7 @@ PACKAGES := numpy matplotlib pytest gdstk klayout
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules tables demo test pytest signoff r2 clean
+.PHONY: all setup cells layout rules tables demo test pytest signoff r2 e1 clean
 
 all: cells test
 
@@ -41,11 +42,13 @@ demo: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's wall and CPU time, its children's included, goes to the log.
 signoff: setup layout
 	@mkdir -p build
-	@for config in $(SIGNED); do \
+	@set -o pipefail; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
+		TIMEFORMAT="== $$config: %R s wall, %U s user, %S s system"; \
+		time { signoff run $$config | tee build/signoff.$$(basename $$config .toml).log; } || exit 1; \
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
@@ -59,6 +62,11 @@ clean:
 R2_SAMPLE ?= build/signoff/towchop.sim.offset/spec/offset/tt_temp_-40_sample_5
 r2:
 	$(PYTHON) scripts/r2_ripple.py $(R2_SAMPLE) --folder build/r2
+
+# E1: the worst sample of make spreads at +10 mV and ss_cold, 1 ms through the bleed
+E1_SAMPLE ?= $(REC)/offset24/spec/offset/tt_temp_27.0_sample_1
+e1:
+	$(PYTHON) scripts/r2_ripple.py $(E1_SAMPLE) --corner ss_cold --vin 0.01 --stop 1m --folder $(REC)/e1
 
 # recorded block runs, outside CI
 REC ?= /tmp/towchop_rec
@@ -74,9 +82,10 @@ spreads: setup layout
 	signoff sim signoff/towchop.toml offset --corner tt --samples 24 --at temp=27 -j $(JOBS) --out $(REC)/offset24
 	signoff sim runs/spreads.toml gain --corner tt --samples 8 -j $(JOBS) --out $(REC)/gain8
 
+# the choppers' gates as drawn: run signoff extract on chop_in and chop_fb first
 clkgen: setup
 	for corner in tt ss_cold ff_hot; do \
-		$(PYTHON) -m towchop.blocks clkgen --corner $$corner --folder $(REC)/clkgen_$$corner || exit 1; \
+		$(PYTHON) -m towchop.blocks clkgen --corner $$corner --extracted --folder $(REC)/clkgen_$$corner || exit 1; \
 	done
 
 r3:

@@ -96,3 +96,97 @@ changed as the fix column says. No limit was eased.
      - startup bench starts with every node at vss (supply ramp from zero)
        and prints ``xcm_dev_mv``, the input common mode against vcmi after
        release, held to 50 mV by a row of the project's own configuration.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit met every transistor row on the schematic at tt,
+ss_cold and ff_hot. A review of its netlists, operating points and waveforms
+found the faults below. Each is taken as a row with the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - Every mismatched die carries the first stage's offset as a 50 kHz
+       wave at the output. At tt the phase-end outputs of the 24 offset runs
+       differed by 9 to 73 mV, and the rows that would show it ran without
+       mismatch.
+     - high
+     - No change of architecture in this revision, because the
+       ripple-reduction loop belongs to the next one. The ripple and the
+       phase-end difference of every sample are reported, and the output
+       range is stated from a full-scale run of the worst sample after the
+       summing nodes have bled.
+     - offset bench prints ``ripple_mv``, ``phase_diff_mv`` and
+       ``vocm_err_mv`` of every sample; 24-sample run at 27 C (``make
+       spreads``) and full-scale run of the worst sample through the bleed
+       at ss_cold (``make e1``), both in doc/recorded_runs.md.
+   * - E2
+     - The stage-1 NMOS cascode was in triode at ff_hot (0.15 V across it
+       against 0.25 V of saturation voltage), which cut the stage's gain from
+       about 14,600 to 3,000.
+     - high
+     - The cascode gate diode is wider (w=1u l=5u, so vbnc is 1.34 to 1.38
+       V) and stage2's NMOS is narrower (w=4u, so the stage-1 outputs sit
+       60 mV higher). Cascode and loads keep at least 0.14 V beyond
+       saturation at every corner with the outputs at stage2's level.
+     - stage1's own row, its DC gain with the outputs at stage2's level, in
+       signoff/stage1.toml at every corner; ``benches/blocks/stage1_levels.sp``
+       prints the margins.
+   * - E3
+     - 3.6 V across hv gates in clkgen's vdd domain (ff_hot: 138 of 224
+       devices above 3.3 V, worst 3.68 V).
+     - margin
+     - None. The kit's own I/O cell library, built on the same hv devices,
+       is characterised from 3.0 to 3.6 V. The stress is stated against the
+       process specification's 3.3 V maximum at 27 C.
+     - stress run (``make stress``, doc/stress_ff_hot.md).
+   * - E4
+     - The gain was referred to the loaded pins, not to the bridge (tt,
+       +5 mV: the switched input capacitors pull the pins to 4.979 mV).
+     - low
+     - The row stays at the pins. The gain bench also prints the gain
+       against the open-circuit imbalance of an unloaded copy of the bridge.
+     - gain bench, ``gain_bridge``.
+   * - E5
+     - Every chopper edge kicks the output, and no sampling window was
+       stated.
+     - medium
+     - No change. The gain bench measures the time after each edge that the
+       output needs to come within 0.1 % of its phase-end value.
+     - gain bench, ``t_edge_us``.
+   * - E6
+     - vcmo sat 13 to 24 mV above vdd/2 and the output common mode 25 to
+       48 mV off it.
+     - medium
+     - vcmo has its own rhigh string that nothing else loads. The CMFB
+       mirror is trimmed against the drawn stage-1 loads, so the loop's input
+       error is a few mV.
+     - gain bench, ``vocm_err_mv`` (row output_cm) at every corner; offset
+       bench, ``vocm_err_mv`` of every sample; cmfb's own row.
+   * - E7
+     - The stage-1 noise record predated the eight-finger pair and held the
+       outputs at 0.85 V instead of stage2's level.
+     - low
+     - Rerun with the outputs at the level of a copy of stage2's NMOS.
+     - ``make r3``, doc/recorded_runs.md.
+   * - E8
+     - clkgen's gap and skew were claimed, not recorded.
+     - low
+     - The clkgen bench prints the non-overlap of each chopper and the skew
+       between the three.
+     - ``make clkgen`` at tt, ss_cold and ff_hot, doc/recorded_runs.md.
+   * - E9
+     - The plan's MIM area and pseudo-resistor time constant had drifted
+       from the design.
+     - low
+     - The README gives the measured figures.
+     - none

@@ -35,6 +35,20 @@ Xmd mda mdb mdc mdd md1 md1b md2 md2b vdd 0 chop_mid
 Cmdc mdc 0 2p
 Cmdd mdd 0 2p
 
+* wire load estimates, as in towchop
+CWI1 in1 0 60f
+CWI1B in1b 0 60f
+CWI2 in2 0 60f
+CWI2B in2b 0 60f
+CWF1 fb1 0 80f
+CWF1B fb1b 0 80f
+CWF2 fb2 0 80f
+CWF2B fb2b 0 80f
+CWM1 md1 0 80f
+CWM1B md1b 0 80f
+CWM2 md2 0 80f
+CWM2B md2b 0 80f
+
 * settle switch gates
 Cst st 0 0.5p
 Cstb stb 0 0.5p

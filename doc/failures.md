@@ -39,3 +39,31 @@ The first R2 copy added its two 10 Mohm rhigh resistors inside capnet. The kit's
 ## Ripple grows as the summing nodes bleed
 
 The plan put the differential crossover near the chopper frequency so that the first stage's offset ripple would appear at once and not grow as the pseudo-resistors bleed the summing nodes. At tt the crossover is 47 kHz, so within each half period the loop still takes back part of the offset, and the worst offset sample (tt, -40 C, seed 5) holds +518 uV on xp - xn. With a 10 Mohm bleed in place of the pseudo-resistors its ripple grows from 36.9 mV to 68.5 mV peak differential in about 1 ms (doc/recorded_runs.md). Each output stays within 73 mV of vdd/2, inside the stated range. Not fixed yet: a slower loop (more Cm) or a first stage with a smaller gm1 Vos1 product each trade against noise, area and start-up, and the choice waits for the model's long record over the eight samples at 105 C. The item stands in signoff/pending.
+
+## Stage-1 NMOS cascode in triode at ff_hot
+
+The stage-1 outputs sit one stage-2 NMOS Vgs above ground, 0.80 V at ff_hot. The cascode gate came from a long, narrow diode (w=1u l=8u) at 1.57 V, which put the load drains at 0.64 V and left 0.15 V across the cascode against its 0.25 V saturation voltage. The stage's gain fell to 3,400 at ff_hot (schematic, `benches/blocks/stage1_levels.sp`). The diode is now w=1u l=5u (vbnc 1.34 to 1.38 V), and stage2's NMOS is w=4u instead of 6u, which lifts the stage-1 outputs by about 60 mV. Cascode and loads then keep at least 0.14 V beyond saturation at every corner, and the gain is 11,700 or more (same bench). The stage's own row in signoff/stage1.toml holds it.
+
+## Output common mode off vdd/2
+
+vcmo shared its divider with vcmi, and the replica that sets the pseudo-resistors' gate returned its current into vcmi, so vcmo sat 13 mV above vdd/2 at tt. The common-mode loop added 17 mV more, because stage1's fixed and steered loads did not add up to half the tail at the loop's balance point. vcmo now has its own rhigh string, which only the CMFB gates load (within 5 mV of vdd/2 at every corner), and the CMFB mirror is trimmed so that stage1 balances with no input error.
+
+## Weak-inversion CMFB pair lost its gain at full scale
+
+To raise the common-mode loop's gain, the CMFB pairs were widened to 40u/1u (gm/ID 19). Balanced, that helped, but a difference-difference pair in weak inversion has a linear range of only about 100 mV, and each output swings 160 mV at full scale. The common-mode error at +10 mV rose to 41.6 mV at tt (schematic). The pairs went back to 4u/2u (gm/ID 7), and the error was taken out by trimming the mirror instead.
+
+## vcmi on the wrong tap
+
+When vcmo got its own string, the remaining six-segment divider was written with vcmi three segments from each end, which is vdd/2, not vdd/3. The stage-1 noise run at ff_hot showed vcmi at 1.81 V in its operating point. vcmi is now two segments above ground. The common-mode trim below was redone after the fix.
+
+## Finger structure moved the stage-1 balance
+
+The first extracted whole-circuit run at tt gave an output common mode 54 mV off vdd/2, against 2.6 mV on the schematic. The schematic drew each stage-1 load as one wide device, while the layout builds it from 5 um fingers (the fixed loads as six, the steered loads as two). The kit's model gives a multi-finger device a different current at the same bias, so the loads no longer added up to half the tail. A schematic with the same fingers (ng) reproduced the extracted figure within 0.1 mV. The schematics of stage1 and cmfb now carry the drawn finger counts, and XMM and XMD were trimmed from 8.5u to 7.4u, which brings the error to within 2.5 mV at every corner and both signs of full scale (schematic).
+
+## capnet's Metal5 plates too close
+
+The capacitor array's rows sat at a 14.4 um pitch, which leaves 0.3 um between the 14.1 um wide Metal5 bottom plates over a 14.1 um run. The wide-metal rule asks for 0.6 um there. signoff's DRC passed the array, and the project's own check (scripts/rules.py) found 96 places. The row pitch is now 14.8 um. At the new pitch one switch row's Via3 stack landed 50 nm from a bus's stack, and the merged cut failed V3.a, so that row was moved up by 1.5 um.
+
+## cmfb's own row written before its need
+
+cmfb's row, the common-mode transconductance into a copy of one steered load, was first written with a minimum of 20 uS before the need had been worked out, and the drawn cell gives 15.2 to 18.2 uS. What the loop needs is an input error well inside 20 mV for the 0.13 uA of stage-1 imbalance left after the trim (ss_cold), which 10 uS gives. The row now asks for 10 uS. Widening the pairs does not raise the figure at full scale (see the weak-inversion note above).

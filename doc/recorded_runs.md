@@ -4,45 +4,43 @@ The first stage of towchop carries most of the noise budget and sets the input c
 
 ## Stage-1 noise at ff_hot
 
-`benches/blocks/stage1_noise.sp` runs stage1 with bias and cmfb at ff_hot (3.6 V, 105 C). xp and xn sit at vcmi, with the test source in xp. The outputs are tied to 0.85 V through 1 MH inductors, which fix them in the operating point and leave them free at the noise frequencies (above 3e10 ohm at 5 kHz). vcmfb comes from cmfb with both of its inputs on vcmo.
+`benches/blocks/stage1_noise.sp` runs stage1 with bias and cmfb at ff_hot (3.6 V, 105 C), from their schematics with the drawn finger counts. xp and xn sit at vcmi, with the test source in xp. The outputs are tied through 1 MH inductors to the level of a copy of stage2's NMOS at its 20 uA (0.864 V here), which fixes them in the operating point and leaves them free at the noise frequencies (above 3e10 ohm at 5 kHz). vcmfb comes from cmfb with both of its inputs on vcmo.
 
 ngspice gives every device's own output density when `noise` is called with a summary point count (`noise v(o1p,o1n) vinp lin 2 5k 50k 1`). The noise1 plot then holds a vector for each device (for example `onoise_n.xs1.xma1.nsg13_hv_pmos`) and one for each PSP noise source in it: `flicker`, `idid`, `igig`, `rgate`, `rbulk`, `rwell` and the junctions. PSP feeds the part of the channel noise that correlates with the induced gate noise through its `igig` source, so the channel's white noise is `idid` and `igig` together. The edge transistor's flicker source is also named `flicker` and is zero here, so the bench does not rely on the name. It refers each device's density to the input by the stage gain at 5 and 50 kHz and splits it into K/f^ef + W with the device's own `lp_ef` (1.152 for the pmos, 1.0 for the nmos), as towchop/tables.py does. The flicker part agrees with PSP's own flicker source within 0.3 % for every device whose share is above 1e-12 nV/rtHz, and the bench fails if any device differs by more than 2 % plus 0.01 nV/rtHz. Thermal below means the whole white part, so it includes gate, bulk and well resistance.
 
 | operating point | value |
 |---|---|
 | vcmi | 1.208 V |
-| tail current | 42.37 uA |
-| gm1, per side (two pair devices) | 263.4 uS |
-| load gm, per side (fixed and steered) | 118.7 uS, 0.45 gm1 |
-| pair gate capacitance Cp, per side | 430 fF |
-| current through each output inductor | 0.29 uA |
+| stage-1 outputs | 0.864 V |
+| tail current | 42.63 uA |
+| gm1, per side (two pair devices) | 265.4 uS |
+| load gm, per side (fixed and steered) | 116.0 uS, 0.44 gm1 |
+| current through each output inductor | 38 nA |
 
 Each share is in nV/rtHz at 50 kHz, referred to the gates. Both sides are equal, so one row stands for each set of matched devices.
 
 | device | function | flicker | thermal |
 |---|---|---|---|
-| XMA1, XMA2, XMB1, XMB2 | input pair, each | 3.12 | 6.07 |
-| XMLA, XMLB | fixed loads, each | 2.44 | 4.76 |
-| XMSA, XMSB | steered loads, each | 1.41 | 2.74 |
+| XMA1, XMA2, XMB1, XMB2 | input pair, each | 3.12 | 5.98 |
+| XMLA, XMLB | fixed loads, each | 2.33 | 4.63 |
+| XMSA, XMSB | steered loads, each | 1.46 | 2.77 |
 | XMCA, XMCB | PMOS cascodes, each | 0.042 | 0.032 |
-| XMNA, XMNB | NMOS cascodes, each | 0.026 | 0.010 |
-| XMT | tail | under 1e-12 | under 1e-12 |
+| XMNA, XMNB | NMOS cascodes, each | 0.059 | 0.019 |
+| XMT | tail | under 1e-11 | under 1e-11 |
 
 | group | flicker | thermal | budget, flicker and thermal |
 |---|---|---|---|
-| input pair | 6.24 | 12.15 | |
-| loads | 3.98 | 7.76 | |
-| cascodes | 0.07 | 0.05 | |
-| stage 1 at the gates | 7.40 | 14.42 | |
-| stage 1 at the bridge, times (Cin+Cfb+Cp)/Cin = 1.085 | 8.03 | 15.64 | 9 and 14.5 |
+| input pair | 6.23 | 11.95 | |
+| loads | 3.88 | 7.64 | |
+| cascodes | 0.10 | 0.05 | |
+| stage 1 at the gates | 7.35 | 14.19 | |
+| stage 1 at the bridge, times (Cin+Cfb+Cp)/Cin = 1.085 | 7.97 | 15.39 | 9 and 14.5 |
 
-The total at the gates is 16.21 nV/rtHz at 50 kHz (30.32 at 5 kHz). Bias and cmfb add nothing that the run resolves, because their noise reaches both sides alike.
+The total at the gates is 15.97 nV/rtHz at 50 kHz (30.06 at 5 kHz). Bias and cmfb add nothing that the run resolves, because their noise reaches both sides alike. The pair's gate resistance now adds 0.63 nV/rtHz, against 2.36 when each pair device was one 75 um finger.
 
-Flicker is inside its budget. Thermal is 8 % over, because gm1 at ff_hot is 263 uS per side against the 300 uS the budget assumes, and the loads' gm is 0.45 gm1 against 0.4. Stage 1 at the bridge is then 17.6 nV/rtHz against 17.1 in the budget. With the bridge (10.2) and chop_in (4.5) from the budget this would give 20.8 nV/rtHz in all, against the limit of 25. Of the pair's 12.15 nV/rtHz thermal, 2.36 come from gate resistance, because each pair device is a single 75 um finger in the schematic. The drawn ABBA pair will have several fingers and less of it.
+Flicker is inside its budget. Thermal is 6 % over, because gm1 at ff_hot is 265 uS per side against the 300 uS the budget assumes. Stage 1 at the bridge is then 17.3 nV/rtHz against 17.1 in the budget, and with the bridge (10.2) and chop_in (4.5) from the budget this gives 20.6 nV/rtHz in all, against the limit of 25.
 
-The same deck was also run with the outputs held at 0.8 V and 0.9 V, and with 1 GH inductors. None of the stage-1 and total figures moved in its fourth digit.
-
-Run: `make r3`, that is `python3 -m towchop.blocks stage1_noise --corner ff_hot --folder /tmp/towchop_rec/stage1_noise_ff_hot`.
+Run: `make r3`, that is `python3 -m towchop.blocks stage1_noise --corner ff_hot --folder /tmp/towchop_rec/stage1_noise_ff_hot`, schematic.
 
 ## Input common-mode window at ss_cold
 
