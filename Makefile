@@ -64,7 +64,7 @@ r2:
 	$(PYTHON) scripts/r2_ripple.py $(R2_SAMPLE) --folder build/r2
 
 # E1: the worst sample of make spreads at +10 mV and ss_cold, 1 ms through the bleed
-E1_SAMPLE ?= $(REC)/offset24/spec/offset/tt_temp_27.0_sample_1
+E1_SAMPLE ?= $(REC)/offset24/spec/offset/tt_temp_27.0_sample_19
 e1:
 	$(PYTHON) scripts/r2_ripple.py $(E1_SAMPLE) --corner ss_cold --vin 0.01 --stop 1m --folder $(REC)/e1
 

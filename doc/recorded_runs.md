@@ -1,6 +1,6 @@
 # Recorded runs
 
-The first stage of towchop carries most of the noise budget and sets the input common-mode window, and clkgen and the choppers' gate drivers are where the 3.6 V supply stresses the hv gates. Three runs look at these. They are run by hand, outside CI, and the figures below come from one run of each make target. Every figure comes from the schematic with the estimated wire loads and without mismatch. The runs write into `$(REC)`, which is /tmp/towchop_rec unless set.
+These runs are too long or too special for CI. They are run by hand, outside CI, and the figures below come from one run of each make target, on the cells of the commit that adds or last changes the record. Each section says whether its figures come from the schematic or from the extracted core, and whether mismatch was simulated. The runs write into `$(REC)`, which is /tmp/towchop_rec unless set.
 
 ## Stage-1 noise at ff_hot
 
@@ -44,48 +44,50 @@ Run: `make r3`, that is `python3 -m towchop.blocks stage1_noise --corner ff_hot 
 
 ## Input common-mode window at ss_cold
 
-`benches/blocks/stage1_vcmi.sp` runs stage1 with bias and cmfb at ss_cold (3.0 V, -40 C). xp and xn hang on one source, which is swept from 0.6 V to 2.5 V in 10 mV steps. The table is printed from 0.6 V to 1.85 V, and the sweep goes on past it so that the tail's limit is found even when it lies above 1.85 V. The outputs are held at 1.0 V in the same way as in the noise bench. In two more runs with them at 0.8 V and 1.2 V, gm1 at a 0.8 V input moved by at most 0.3 uS, the lower edge by one 10 mV step, and the tail's limit not at all. The bias block puts vcmi at 1.032 V here.
+`benches/blocks/stage1_vcmi.sp` runs stage1 with bias and cmfb at ss_cold (3.0 V, -40 C). xp and xn hang on one source, which is swept from 0.6 V to 2.5 V in 10 mV steps. The table is printed from 0.6 V to 1.85 V, and the sweep goes on past it so that the tail's limit is found even when it lies above 1.85 V. The outputs are held at 1.0 V through inductors, as in the noise bench. In two more runs with them at 0.8 V and 1.2 V, gm1 at a 0.8 V input moved by at most 0.3 uS, the lower edge by one 10 mV step, and the tail's limit not at all. The bias block puts vcmi at 1.032 V here.
 
 | input level (V) | gm1 per side (uS) | tail Vsd (V) | tail current (uA) | pair Vsd (V) |
 |---|---|---|---|---|
-| 0.60 | 130.4 | 1.474 | 41.23 | 0.017 |
-| 0.70 | 234.2 | 1.453 | 41.23 | 0.038 |
-| 0.75 | 309.9 | 1.424 | 41.23 | 0.067 |
-| 0.80 | 345.9 | 1.380 | 41.22 | 0.111 |
-| 0.90 | 353.8 | 1.281 | 41.20 | 0.210 |
-| 1.00 | 354.5 | 1.181 | 41.18 | 0.310 |
-| 1.10 | 354.8 | 1.081 | 41.16 | 0.410 |
-| 1.20 | 354.9 | 0.981 | 41.13 | 0.510 |
-| 1.30 | 354.9 | 0.882 | 41.11 | 0.610 |
-| 1.40 | 354.8 | 0.782 | 41.08 | 0.710 |
-| 1.50 | 354.7 | 0.682 | 41.04 | 0.810 |
-| 1.60 | 354.6 | 0.582 | 41.00 | 0.910 |
-| 1.70 | 354.3 | 0.482 | 40.94 | 1.010 |
-| 1.80 | 353.8 | 0.382 | 40.84 | 1.110 |
-| 1.85 | 353.2 | 0.333 | 40.74 | 1.160 |
+| 0.60 | 131.8 | 1.473 | 41.55 | 0.017 |
+| 0.70 | 238.9 | 1.452 | 41.55 | 0.039 |
+| 0.75 | 315.7 | 1.423 | 41.54 | 0.067 |
+| 0.80 | 350.0 | 1.379 | 41.54 | 0.112 |
+| 0.90 | 357.5 | 1.280 | 41.52 | 0.210 |
+| 1.00 | 358.3 | 1.181 | 41.50 | 0.310 |
+| 1.10 | 358.5 | 1.081 | 41.48 | 0.410 |
+| 1.20 | 358.6 | 0.981 | 41.45 | 0.510 |
+| 1.30 | 358.6 | 0.881 | 41.42 | 0.610 |
+| 1.40 | 358.6 | 0.781 | 41.39 | 0.710 |
+| 1.50 | 358.5 | 0.681 | 41.36 | 0.810 |
+| 1.60 | 358.3 | 0.582 | 41.31 | 0.910 |
+| 1.70 | 358.0 | 0.482 | 41.26 | 1.010 |
+| 1.80 | 357.5 | 0.382 | 41.15 | 1.110 |
+| 1.85 | 357.0 | 0.332 | 41.05 | 1.160 |
 
 | limit | value |
 |---|---|
-| highest input level with 0.25 V across the tail | 1.934 V |
-| gm1 and tail current there | 349.8 uS, 40.14 uA |
-| lowest input level with gm1 within 5 % of its peak (354.9 uS) | 0.78 V |
+| highest input level with 0.25 V across the tail | 1.933 V |
+| gm1 and tail current there | 353.5 uS, 40.46 uA |
+| lowest input level with gm1 within 5 % of its peak (358.6 uS) | 0.78 V |
 
-The tail keeps 0.25 V up to 1.93 V, so at ss_cold it does not reach triode inside the sweep. At 1.85 V it still has 0.33 V and 40.7 uA. The pair sits in the tail's well, so it has no body effect, and its source-gate voltage is only about 0.82 V here. The window is bounded from below instead. The PMOS cascodes hold the pair's drains near 1.51 V (vbpc plus one cascode Vsg), so below about 0.8 V the pair runs out of source-drain voltage and gm1 falls. vcmi at 1.03 V lies 0.25 V above that edge and 0.9 V below the tail's limit. A window of 0.8 to 1.3 V keeps gm1 within 2.5 % of its peak at this corner.
+The tail keeps 0.25 V up to 1.93 V, so at ss_cold it does not reach triode inside the sweep. At 1.85 V it still has 0.33 V and 41.1 uA. The pair sits in the tail's well, so it has no body effect, and its source-gate voltage is only about 0.82 V here. The window is bounded from below instead. The PMOS cascodes hold the pair's drains near 1.51 V (vbpc plus one cascode Vsg), so below about 0.8 V the pair runs out of source-drain voltage and gm1 falls. vcmi at 1.03 V lies 0.25 V above that edge and 0.9 V below the tail's limit. A window of 0.8 to 1.3 V keeps gm1 within 2.5 % of its peak at this corner.
 
-Run: `make r5`, that is `python3 -m towchop.blocks stage1_vcmi --corner ss_cold --folder /tmp/towchop_rec/stage1_vcmi_ss_cold`.
+Run: `make r5`, that is `python3 -m towchop.blocks stage1_vcmi --corner ss_cold --folder /tmp/towchop_rec/stage1_vcmi_ss_cold`, schematic.
 
 ## Gate stress at ff_hot
 
 `scripts/stress.py` runs the whole circuit at ff_hot (3.6 V, 105 C) with the harness of benches/gain.sp at +5 mV. The supplies ramp from zero, the clock comes through 1 kohm, settle is released at 61 us, and the run lasts 160 us, which is five clock periods after release. The script walks cells/*.spice from towchop down to every MOS device and its four nets. It then reads the PSP instances that ngspice actually built from an operating-point dump of their internal nodes, and it stops unless both lists name the same devices with the same models. For each device the script takes the largest |Vgs| and |Vgd| over every time point of the run and writes the whole list, worst first, to [stress_ff_hot.md](stress_ff_hot.md).
 
-The first run, with the first clkgen, found 116 of 197 devices above 3.3 V and four clkgen delay inverters at up to 4.82 V. Their inputs (c11, c21) and the chop_mid PMOS gates (md1b, md2b) were pushed outside the rails by channel charge: a long, weak device formed or released its channel on a node that only it held. clkgen was changed as doc/failures.md says, and the table below is from the run after that change.
+The first run, with the first clkgen, found 116 of 197 devices above 3.3 V and four clkgen delay inverters at up to 4.82 V. Their inputs (c11, c21) and the chop_mid PMOS gates (md1b, md2b) were pushed outside the rails by channel charge: a long, weak device formed or released its channel on a node that only it held. clkgen was changed as doc/failures.md says, and the table below is from a run after that change, on the cells as they now stand (schematic).
 
 | devices | largest of abs Vgs and abs Vgd (V) |
 |---|---|
 | clkgen, on vdd | 3.681 (xnor2.xpa) |
-| chop_mid | 3.191 |
-| chop_fb | 2.534 |
-| chop_in | 2.044 |
+| chop_mid | 3.264 |
+| stage2 | 2.528 |
+| chop_fb | 2.528 |
+| capnet | 2.475 |
+| chop_in | 2.072 |
 
 No node leaves the rails by more than 82 mV, so no gate sees more than the supply plus that. Of the 224 devices, 138 see more than 3.3 V, because the 3.6 V supply sits across them. The specification sets the supply range, so this is recorded for the datasheet. The 11 devices under the rated length are the vddd-domain gates of clkgen, which see at most 1.33 V.
 
