@@ -102,7 +102,8 @@ def report(folder, vdd, vin):
         start, stop = measure.period_window(t, window, post.PERIODS)
         inside = (t >= start) & (t <= stop)
         excursion = max(np.abs(data[node][inside] - vdd / 2).max() for node in ("v(outp)", "v(outn)"))
-        phase = post.phase_end_difference(t[t <= stop], out[t <= stop], data["v(clk)"][t <= stop], window)
+        keep = t <= stop + 1e-6
+        phase = post.phase_end_difference(t[keep], out[keep], data["v(clk)"][keep], edges[edges <= stop + 1e-6])
         line = (f"{name}, ten periods ({start * 1e6:.0f} to {stop * 1e6:.0f} us): ripple_mv = {ripple:.4g}, "
                 f"xdiff_uv = {mean_x:.4g}, phase_diff_mv = {phase * 1e3:.4g}, excursion_mv = {excursion * 1e3:.4g}")
         if vin:

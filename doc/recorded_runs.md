@@ -93,6 +93,89 @@ No node leaves the rails by more than 82 mV, so no gate sees more than the suppl
 
 Run: `make stress`, that is `python3 scripts/stress.py --folder /tmp/towchop_rec/stress_ff_hot`.
 
+## Clock edges with the drawn choppers
+
+`benches/blocks/clkgen.sp` runs clkgen into the three choppers, chop_in and chop_fb from their extraction (`--extracted`, after `signoff extract`) and chop_mid from its schematic, with their capacitor loads and towchop's wire-load estimates on the twelve phase lines. For each chopper it finds the vdd/2 crossings of its four gate lines around five clock periods and prints the shortest and longest non-overlap and the largest difference between the lengths of the two phases. The skew is the largest spread of the same edge over the three choppers.
+
+The gate loads behind the pad trim come from `benches/blocks/chop_gates.sp`, which sweeps each phase line over the full supply and integrates the charge (tt, chop_in and chop_fb extracted): 55 fF on each chop_in line (52.8 fF on in2, whose wiring is a little shorter), 9 to 11 fF on chop_fb and 17 fF (NMOS) or 4 fF (PMOS) on chop_mid. The fb and md pads make each line's total, wire estimate included, equal to in1's 115 fF.
+
+| corner | non-overlap (ns) | phase-length difference (ns) | skew (ns) | clkgen current (uA) |
+|---|---|---|---|---|
+| tt | 48.8 to 49.5 | 1.62 | 0.40 | 0.42 |
+| ss_cold | 52.5 to 53.1 | 1.70 | 0.60 | 0.34 |
+| ff_hot | 46.7 to 47.6 | 1.21 | 0.63 | 0.52 |
+
+All three choppers share one window of 47 to 53 ns, inside the 20 to 150 ns the design asks for, and the phases differ in length by less than 2 ns against 10 ns. chop_in's gap is the shortest by 0.5 to 0.8 ns at every corner. The settle and held states pass, and no clkgen node leaves the rails by more than 150 mV.
+
+Run: `make clkgen` (extracted chop_in and chop_fb).
+
+## Pseudo-resistor time constant
+
+`benches/blocks/pseudo_r.sp` biases the extracted capnet from the bias block with settle off, injects 10 pA into xp, and reads the resistance from xp to xn and capnet's own capacitance on xp at 1 kHz.
+
+| corner | resistance (Gohm) | capacitance on xp (pF) | time constant (ms) |
+|---|---|---|---|
+| tt | 1.31 | 8.43 | 11.1 |
+| ss_cold | 1.19 | 9.26 | 11.0 |
+| ff_hot | 1.37 | 7.61 | 10.4 |
+
+The replica holds the resistance within 15 % over the corners. The pair's gate capacitance (about 0.4 pF a side) adds about 5 % to the time constant in the whole circuit.
+
+Run: `python3 -m towchop.blocks pseudo_r --corner CORNER --extracted`.
+
+## Crossings
+
+`make crossings` runs the gain, supply and startup benches of signoff/towchop.toml at the corners of runs/crossings.toml, which cross the specification's ranges: slow devices with fast passives at 3.6 V and 105 C, fast devices with slow passives at 3.0 V and -40 C, fast and hot at low supply, sf and fs at 3.3 V and 27 C, and tt at 3.0 V and 105 C and at 3.6 V and -40 C. The drawn core is simulated from its extraction, without mismatch. The run was made before the clkgen pads were retrimmed (the section above), which moves the clock edges by a fraction of a nanosecond.
+
+| crossing | gain (V/V) | gain from the bridge (V/V) | output common mode (mV) | edge settling (us) | supply (uA) | start-up (us) | phase ends (mV) | summing nodes against vcmi (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, 105 C, passives bcs | 31.962 | 31.837 | 0.87 | 7.84 | 121.8 | 199.9 | 0.19 | 0.67 |
+| ff, 3.0 V, -40 C, passives wcs | 31.965 | 31.815 | 0.08 | 7.52 | 112.5 | 199.9 | 0.10 | 0.45 |
+| ff, 3.0 V, 105 C | 31.969 | 31.844 | 2.11 | 7.72 | 118.5 | 199.9 | 0.14 | 0.50 |
+| sf, 3.3 V, 27 C | 31.966 | 31.828 | 0.27 | 7.60 | 115.9 | 199.9 | 0.13 | 0.53 |
+| fs, 3.3 V, 27 C | 31.958 | 31.820 | 1.05 | 7.72 | 116.0 | 199.9 | 0.15 | 0.60 |
+| tt, 3.0 V, 105 C | 31.959 | 31.821 | 2.71 | 8.30 | 115.9 | 199.9 | 0.13 | 0.51 |
+| tt, 3.6 V, -40 C | 31.965 | 31.828 | 3.29 | 7.17 | 116.3 | 199.9 | 0.14 | 0.60 |
+
+Every row of the specification that these benches carry holds at every crossing, and so do the project's own rows. No crossing failed.
+
+Run: `make crossings JOBS=4`, extracted core.
+
+## Offset, ripple and common mode over 24 samples at 27 C
+
+`make spreads` runs the offset bench at tt, 3.3 V and 27 C over 24 fixed-seed mismatch samples (seeds 1 to 24), with the drawn core extracted. Each sample prints its residual offset, the 50 kHz ripple at the output, the largest difference between the outputs at the ends of phase 1 and phase 2, the output common mode against vdd/2 and the mean of xp - xn.
+
+| sample | residual offset (uV) | ripple (mV peak) | phase ends (mV) | output common mode (mV) | xp - xn (uV) |
+|---|---|---|---|---|---|
+| 1 | 0.819 | 19.6 | 40.3 | 9.06 | 241 |
+| 2 | 0.541 | 1.35 | 3.11 | 10.5 | 24 |
+| 3 | 0.827 | 11.4 | 23.6 | 13.1 | -151 |
+| 4 | 0.363 | 16.4 | 33.6 | 4.42 | 206 |
+| 5 | 0.276 | 50.5 | 104 | 14.6 | -637 |
+| 6 | 0.200 | 8.58 | 17.8 | 7.27 | -106 |
+| 7 | 0.026 | 29.0 | 59.5 | 4.77 | 362 |
+| 8 | 0.408 | 5.24 | 10.9 | 9.09 | 67 |
+| 9 | 0.059 | 7.34 | 15.1 | 10.8 | 91 |
+| 10 | 0.496 | 37.8 | 77.5 | 2.96 | -481 |
+| 11 | 1.30 | 6.90 | 14.3 | 9.53 | -91 |
+| 12 | 0.084 | 0.24 | 0.65 | 1.41 | -6 |
+| 13 | 0.392 | 3.54 | 7.41 | 6.77 | -51 |
+| 14 | 0.222 | 27.1 | 56.1 | 2.18 | 344 |
+| 15 | 0.141 | 3.77 | 7.76 | 8.54 | 48 |
+| 16 | 0.293 | 1.14 | 2.48 | 7.74 | 11 |
+| 17 | 0.510 | 7.87 | 16.4 | 7.88 | 103 |
+| 18 | 0.405 | 10.9 | 22.4 | 2.32 | 132 |
+| 19 | 0.182 | 51.8 | 106 | 9.08 | -645 |
+| 20 | 0.605 | 19.9 | 40.9 | 1.52 | 249 |
+| 21 | 0.128 | 14.2 | 30.0 | 15.0 | 160 |
+| 22 | 0.293 | 20.2 | 41.8 | 20.2 | -244 |
+| 23 | 0.507 | 29.3 | 60.1 | 0.15 | 369 |
+| 24 | 0.082 | 22.9 | 47.0 | 13.2 | 292 |
+
+The residual offset stays under 1.3 uV, far inside 100 uV, because the chopped first stage's offset averages out over whole periods. What it leaves is the ripple: a median of 12.8 mV and a worst of 51.8 mV peak (sample 19), with phase ends up to 106 mV apart, so a sampler that takes the end of one phase alone reads up to 1.7 mV at the input. The output common mode spreads to 20.2 mV, because the common-mode loop's modest gain turns the stage-1 loads' current mismatch into a few mV each. Without mismatch it is within 3.3 mV at every corner and crossing.
+
+Run: `make spreads JOBS=3` (first command), extracted core, before the clkgen pad retrim.
+
 ## Not run
 
 The noise share was run at ff_hot only, and the whole-circuit noise bench was not run for this record. The window sweep was run at ss_cold only. The stress run covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, without mismatch, without supply steps and without a hold or an exit from hold. None of the three has been run on an extracted layout.
@@ -109,6 +192,6 @@ The real pseudo-resistors bleed the charge on xp and xn over seconds, which no c
 | bleed, 680 to 880 us | 67.6 mV | 12.5 uV |
 | bleed, last ten periods (3780 to 3980 us) | 68.5 mV | -1.8 uV |
 
-The ripple grows. The differential loop crosses over at 47 kHz (stability bench, tt), so within each half period it still takes back part of the first stage's offset, and xp - xn holds +518 uV against it. As the bleed removes that charge the ripple rises to the full gm1 Vos1 T/(4 Cm) of this sample, 68.5 mV, 1.9 times the bench's figure. Each output then stays within 72.8 mV of vdd/2, inside the plan's range of 0.25 V with the 80 mV that full scale adds on each side. The plan's expectation that the ripple does not grow does not hold, and the row stands open in signoff/pending. The model is to carry the same approach at 105 C over the eight samples, which is not built yet.
+The ripple grows. The differential loop crosses over at 47 kHz (stability bench, tt), so within each half period it still takes back part of the first stage's offset, and xp - xn holds +518 uV against it. As the bleed removes that charge the ripple rises to the full gm1 Vos1 T/(4 Cm) of this sample, 68.5 mV, 1.9 times the bench's figure. Each output then stays within 72.8 mV of vdd/2. Full scale adds 160 mV on each side (an earlier version of this record said 80 mV, which is half the true figure), so this sample would reach about 233 mV, inside the range of 0.25 V. The full-scale run in the next section checks that directly on the worst sample of the 24. The plan's expectation that the ripple does not grow does not hold, and the row stands open in signoff/pending. The model is to carry the same approach at 105 C over the eight samples, which is not built yet.
 
-Run: `make r2` (`python3 scripts/r2_ripple.py build/signoff/towchop.sim.offset/spec/offset/tt_temp_-40_sample_5 --folder build/r2`, 30 min on one thread), schematic, on the cells of the commit that adds this record.
+Run: `make r2` (`python3 scripts/r2_ripple.py build/signoff/towchop.sim.offset/spec/offset/tt_temp_-40_sample_5 --folder build/r2`, 30 min on one thread), schematic, on the cells of commit 0302d46, before the repairs of the first circuit's review. It was not run again on the present cells; the next section runs the same bleed on the extracted core.
