@@ -11,7 +11,7 @@ PACKAGES := numpy matplotlib pytest gdstk klayout
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules tables demo test pytest signoff r2 e1 clean
+.PHONY: all setup cells layout rules extract tables demo test pytest signoff r2 e1 clean
 
 all: cells test
 
@@ -36,8 +36,13 @@ rules: layout
 tables: setup
 	$(PYTHON) -m towchop.tables --corner all --out tables
 
-demo: setup
-	$(PYTHON) -m towchop.demo
+DRAWN := chop_in chop_fb capnet stage1 cmfb
+
+extract: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+demo: extract
+	$(PYTHON) -m towchop.demo --extracted
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -82,8 +87,7 @@ spreads: setup layout
 	signoff sim signoff/towchop.toml offset --corner tt --samples 24 --at temp=27 -j $(JOBS) --out $(REC)/offset24
 	signoff sim runs/spreads.toml gain --corner tt --samples 8 -j $(JOBS) --out $(REC)/gain8
 
-# the choppers' gates as drawn: run signoff extract on chop_in and chop_fb first
-clkgen: setup
+clkgen: extract
 	for corner in tt ss_cold ff_hot; do \
 		$(PYTHON) -m towchop.blocks clkgen --corner $$corner --extracted --folder $(REC)/clkgen_$$corner || exit 1; \
 	done

@@ -176,9 +176,25 @@ The residual offset stays under 1.3 uV, far inside 100 uV, because the chopped f
 
 Run: `make spreads JOBS=3` (first command), extracted core, before the clkgen pad retrim.
 
-## Not run
+## Gain over 8 samples at tt
 
-The noise share was run at ff_hot only, and the whole-circuit noise bench was not run for this record. The window sweep was run at ss_cold only. The stress run covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, without mismatch, without supply steps and without a hold or an exit from hold. None of the three has been run on an extracted layout.
+The second command of `make spreads` runs the gain bench at tt over eight fixed-seed mismatch samples (runs/spreads.toml adds a stretch row with samples to signoff/towchop.toml, which gates nothing). Mismatch covers the capacitor units, the resistors and every transistor, with the drawn core extracted.
+
+| sample | gain (V/V) | gain from the bridge (V/V) | output common mode (mV) | edge settling (us) |
+|---|---|---|---|---|
+| none | 31.961 | 31.824 | 0.62 | 7.67 |
+| 1 | 31.947 | 31.810 | 9.53 | 9.74 |
+| 2 | 31.944 | 31.807 | 10.85 | 8.60 |
+| 3 | 31.965 | 31.827 | 13.25 | 9.58 |
+| 4 | 31.952 | 31.814 | 4.86 | 9.69 |
+| 5 | 32.003 | 31.865 | 15.27 | 9.89 |
+| 6 | 31.962 | 31.824 | 7.58 | 9.49 |
+| 7 | 31.929 | 31.792 | 5.30 | 9.81 |
+| 8 | 31.960 | 31.822 | 9.55 | 9.30 |
+
+The gain spreads by 0.23 % (31.929 to 32.003), well inside the 3 % of the row. With mismatch the output carries the first stage's offset as a wave with exponential edges, so it no longer comes within 0.1 % of its phase-end value early in each half period: the edge settling grows from 7.7 us to 8.6 to 9.9 us of the 10 us half period. A sampler must therefore average whole chopper periods (or sample the same point of both phases and average the two), which every bench here does.
+
+Run: `make spreads JOBS=3` (second command), extracted core, before the clkgen pad retrim.
 
 ## Ripple through the summing-node bleed at tt
 
@@ -195,3 +211,20 @@ The real pseudo-resistors bleed the charge on xp and xn over seconds, which no c
 The ripple grows. The differential loop crosses over at 47 kHz (stability bench, tt), so within each half period it still takes back part of the first stage's offset, and xp - xn holds +518 uV against it. As the bleed removes that charge the ripple rises to the full gm1 Vos1 T/(4 Cm) of this sample, 68.5 mV, 1.9 times the bench's figure. Each output then stays within 72.8 mV of vdd/2. Full scale adds 160 mV on each side (an earlier version of this record said 80 mV, which is half the true figure), so this sample would reach about 233 mV, inside the range of 0.25 V. The full-scale run in the next section checks that directly on the worst sample of the 24. The plan's expectation that the ripple does not grow does not hold, and the row stands open in signoff/pending. The model is to carry the same approach at 105 C over the eight samples, which is not built yet.
 
 Run: `make r2` (`python3 scripts/r2_ripple.py build/signoff/towchop.sim.offset/spec/offset/tt_temp_-40_sample_5 --folder build/r2`, 30 min on one thread), schematic, on the cells of commit 0302d46, before the repairs of the first circuit's review. It was not run again on the present cells; the next section runs the same bleed on the extracted core.
+
+## Full scale on the worst sample after the bleed at ss_cold
+
+The ripple of a mismatched die grows as the pseudo-resistors bleed the charge that the loop holds on xp and xn, which takes about 11 ms. `make e1` takes the worst sample of the 24 at 27 C (sample 19, with the largest ripple and phase-end difference) from its own signoff run, keeps its deck, netlist and seed, moves it to ss_cold (3.0 V, -40 C, slow devices and passives, with the same mismatch draws in the same order), gives the bridge a +10 mV open-circuit imbalance, and puts the 10 Mohm bleed of the previous section in place of the pseudo-resistors. It then runs 1 ms, about eleven bleed time constants. The drawn core is extracted.
+
+| window | ripple (mV peak) | phase ends (mV) | mean of xp - xn (uV) | largest output excursion from vdd/2 (mV) | gain against the bridge's 10 mV (V/V) |
+|---|---|---|---|---|---|
+| offset bench window (80 to 280 us) | 60.0 | 140.5 | -480 | 203.1 | 31.859 |
+| last ten periods (780 to 980 us) | 83.8 | 172.5 | -26 | 211.3 | 31.882 |
+
+The gain holds with the ripple on top: averaged over whole periods it moves by 0.07 % as the summing nodes bleed, and it stays within 0.2 % of the bridge-referred gain without mismatch (31.82 at tt, gain bench). Each output stays within 212 mV of vdd/2 at full scale on this sample, inside the stated range of 0.25 V, with 38 mV to spare. The 160 mV that full scale adds on each side and the half-ripple of about 42 mV account for most of it.
+
+Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core, before the clkgen pad retrim.
+
+## Not run
+
+The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take, and the model's long record of the ripple's approach over the eight samples at 105 C is not built yet. No hold and exit from hold has been run, because it needs chop_ctrl.
