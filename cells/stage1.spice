@@ -3,6 +3,9 @@
 * tail node 1.76 to 1.86 V, load drains 0.39 to 0.48 V.
 .subckt stage1 vdd vss xp xn o1p o1n vbp vbpc vbnc vbn vcmfb
 
+* Finger counts (ng) follow the drawn layout, because the kit's model gives a
+* multi-finger device another current at the same bias than a single wide one.
+
 * tail
 XMT tail vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4        $ 40 uA, eight times the 5 uA reference
 
