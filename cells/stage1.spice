@@ -4,7 +4,7 @@
 .subckt stage1 vdd vss xp xn o1p o1n vbp vbpc vbnc vbn vcmfb
 
 * Finger counts (ng) follow the drawn layout, because the kit's model gives a
-* multi-finger device another current at the same bias than a single wide one.
+* multi-finger device a different current from a single wide one at the same bias.
 
 * tail
 XMT tail vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4        $ 40 uA, eight times the 5 uA reference
