@@ -76,12 +76,23 @@ e1:
 # recorded block runs, outside CI
 REC ?= /tmp/towchop_rec
 JOBS ?= 4
-CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold
+CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss_low_hot
 
-.PHONY: r3 r5 stress clkgen crossings spreads
+.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads
 
 crossings: setup layout
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
+	for cell_bench in chop_in:chop_in chop_fb:chop_fb capnet:ratio stage1:gain cmfb:cm_gm; do \
+		cell=$${cell_bench%%:*}; bench=$${cell_bench#*:}; \
+		signoff sim runs/$$cell.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings_$$cell || exit 1; \
+	done
+
+# the drawn cells' own rows only, at the crossings
+crossings-cells: setup layout
+	for cell_bench in chop_in:chop_in chop_fb:chop_fb capnet:ratio stage1:gain cmfb:cm_gm; do \
+		cell=$${cell_bench%%:*}; bench=$${cell_bench#*:}; \
+		signoff sim runs/$$cell.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings_$$cell || exit 1; \
+	done
 
 spreads: setup layout
 	signoff sim signoff/towchop.toml offset --corner tt --samples 24 --at temp=27 -j $(JOBS) --out $(REC)/offset24

@@ -98,38 +98,38 @@ Xdl24 d2b d2 vdd vss clkgen_inv wn=0.6u wp=1.2u $ drives three nand inputs and t
 * chop_in and chop_fb extracted), wire loads are towchop's estimates.
 Xin1g d1 stb in1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xin1bg d1b st in1bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
-Xin1 in1n in1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ 2.5 ns edges into 55 fF of drawn nmos gates and 60 fF of wire
-Xin1b in1bn in1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ 2.5 ns edges into 55 fF of drawn pmos gates and 60 fF of wire
+Xin1 in1n in1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ 3 ns edges into 66 fF of drawn nmos gates and 60 fF of wire
+Xin1b in1bn in1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ 3 ns edges into 65 fF of drawn pmos gates and 60 fF of wire
 Xin2g d2 stb in2n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xin2bg d2b st in2bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
-Xin2 in2n in2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ 2.5 ns edges into 55 fF of drawn nmos gates and 60 fF of wire
-Xin2b in2bn in2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ 2.5 ns edges into 55 fF of drawn pmos gates and 60 fF of wire
+Xin2 in2n in2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ 3 ns edges into 66 fF of drawn nmos gates and 60 fF of wire
+Xin2b in2bn in2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ 3 ns edges into 65 fF of drawn pmos gates and 60 fF of wire
 
 Xfb1g d1 stb fb1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xfb1bg d1b st fb1bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xfb1 fb1n fb1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in1
 Xfb1b fb1bn fb1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in1b
-XCfb1 fb1 vss cap_cmim w=4.0u l=4.0u $ 24 fF: 10 fF of drawn chop_fb gates and 80 fF of wire up to in1's 55 and 60 fF
-XCfb1b fb1b vss cap_cmim w=3.9u l=3.9u $ 23 fF: 11 fF of drawn chop_fb gates and 80 fF of wire up to in1b's 55 and 60 fF
+XCfb1 fb1 vss cap_cmim w=4.9u l=4.9u $ 36 fF: 10 fF of drawn chop_fb gates and 80 fF of wire up to in1's 66 and 60 fF
+XCfb1b fb1b vss cap_cmim w=4.7u l=4.7u $ 33 fF: 11 fF of drawn chop_fb gates and 80 fF of wire up to in1b's 65 and 60 fF
 Xfb2g d2 stb fb2n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xfb2bg d2b st fb2bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xfb2 fb2n fb2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in2
 Xfb2b fb2bn fb2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in2b
-XCfb2 fb2 vss cap_cmim w=4.0u l=4.0u $ as fb1
-XCfb2b fb2b vss cap_cmim w=3.9u l=3.9u $ as fb1b
+XCfb2 fb2 vss cap_cmim w=4.9u l=4.9u $ as fb1
+XCfb2b fb2b vss cap_cmim w=4.7u l=4.7u $ as fb1b
 
 * md gates are never disabled, the tied inputs keep their delay equal to the others
 Xmd1g d1 vdd md1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xmd1bg d1b vss md1bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xmd1 md1n md1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in1
 Xmd1b md1bn md1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in1b
-XCmd1 md1 vss cap_cmim w=3.4u l=3.4u $ 17 fF: 17 fF of chop_mid gates and 80 fF of wire up to in1's 55 and 60 fF
-XCmd1b md1b vss cap_cmim w=4.5u l=4.5u $ 30 fF: 4 fF of chop_mid gates and 80 fF of wire up to in1b's 55 and 60 fF
+XCmd1 md1 vss cap_cmim w=4.4u l=4.4u $ 29 fF: 17 fF of chop_mid gates and 80 fF of wire up to in1's 66 and 60 fF
+XCmd1b md1b vss cap_cmim w=5.2u l=5.2u $ 41 fF: 4 fF of chop_mid gates and 80 fF of wire up to in1b's 65 and 60 fF
 Xmd2g d2 vdd md2n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xmd2bg d2b vss md2bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xmd2 md2n md2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in2
 Xmd2b md2bn md2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in2b
-XCmd2 md2 vss cap_cmim w=3.4u l=3.4u $ as md1
-XCmd2b md2b vss cap_cmim w=4.5u l=4.5u $ as md1b
+XCmd2 md2 vss cap_cmim w=4.4u l=4.4u $ as md1
+XCmd2b md2b vss cap_cmim w=5.2u l=5.2u $ as md1b
 
 .ends clkgen

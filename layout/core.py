@@ -292,7 +292,7 @@ def draw_chopper(name, nmos, pmos):
 
 @drawn
 def draw_chop_in():
-    return draw_chopper("chop_in", dict(w="18u", l="0.6u", ng=4), dict(w="30u", l="0.5u", ng=6))
+    return draw_chopper("chop_in", dict(w="22u", l="0.6u", ng=4), dict(w="36u", l="0.5u", ng=6))
 
 
 @drawn

@@ -67,3 +67,7 @@ The capacitor array's rows sat at a 14.4 um pitch, which leaves 0.3 um between t
 ## cmfb's own row written before its need
 
 cmfb's row, the common-mode transconductance into a copy of one steered load, was first written with a minimum of 20 uS before the need had been worked out, and the drawn cell gives 15.2 to 18.2 uS. What the loop needs is an input error well inside 20 mV for the 0.13 uA of stage-1 imbalance left after the trim (ss_cold), which 10 uS gives. The row now asks for 10 uS. Widening the pairs does not raise the figure at full scale (see the weak-inversion note above).
+
+## chop_in above 400 ohm when slow and hot at low supply
+
+The crossings of the drawn cells' own rows added slow devices at 3.0 V and 105 C, the corner where a transmission gate at mid-supply is weakest, and chop_in's worst path measured 443 ohm there against its 400 ohm (extracted). The three signed corners had not shown it, because ss_cold gains more from the cold than it loses from the slow devices. Each switch is now w=22u (NMOS) and w=36u (PMOS) instead of 18u and 30u, which gives 367 ohm at that crossing, and chop_in's configuration carries the crossing as a fourth corner so that the row holds it. The wider gates load the in lines with 66 fF instead of 55 fF, so clkgen's fb and md pads were trimmed again.

@@ -97,15 +97,15 @@ Run: `make stress`, that is `python3 scripts/stress.py --folder /tmp/towchop_rec
 
 `benches/blocks/clkgen.sp` runs clkgen into the three choppers, chop_in and chop_fb from their extraction (`--extracted`, after `signoff extract`) and chop_mid from its schematic, with their capacitor loads and towchop's wire-load estimates on the twelve phase lines. For each chopper it finds the vdd/2 crossings of its four gate lines around five clock periods and prints the shortest and longest non-overlap and the largest difference between the lengths of the two phases. The skew is the largest spread of the same edge over the three choppers.
 
-The gate loads behind the pad trim come from `benches/blocks/chop_gates.sp`, which sweeps each phase line over the full supply and integrates the charge (tt, chop_in and chop_fb extracted): 55 fF on each chop_in line (52.8 fF on in2, whose wiring is a little shorter), 9 to 11 fF on chop_fb and 17 fF (NMOS) or 4 fF (PMOS) on chop_mid. The fb and md pads make each line's total, wire estimate included, equal to in1's 115 fF.
+The gate loads behind the pad trim come from `benches/blocks/chop_gates.sp`, which sweeps each phase line over the full supply and integrates the charge (tt, chop_in and chop_fb extracted): 66 fF on in1 and 65 fF on in1b (63 and 62 fF on in2 and in2b, whose wiring is a little shorter), 9 to 11 fF on chop_fb and 17 fF (NMOS) or 4 fF (PMOS) on chop_mid. The fb and md pads make each line's total, wire estimate included, equal to in1's 126 fF.
 
 | corner | non-overlap (ns) | phase-length difference (ns) | skew (ns) | clkgen current (uA) |
 |---|---|---|---|---|
-| tt | 48.8 to 49.5 | 1.62 | 0.40 | 0.42 |
-| ss_cold | 52.5 to 53.1 | 1.70 | 0.60 | 0.34 |
-| ff_hot | 46.7 to 47.6 | 1.21 | 0.63 | 0.52 |
+| tt | 48.3 to 48.8 | 1.65 | 0.30 | 0.55 |
+| ss_cold | 52.1 to 52.3 | 1.70 | 0.30 | 0.46 |
+| ff_hot | 46.1 to 46.8 | 1.30 | 0.62 | 0.67 |
 
-All three choppers share one window of 47 to 53 ns, inside the 20 to 150 ns the design asks for, and the phases differ in length by less than 2 ns against 10 ns. chop_in's gap is the shortest by 0.5 to 0.8 ns at every corner. The settle and held states pass, and no clkgen node leaves the rails by more than 150 mV.
+All three choppers share one window of 46 to 53 ns, inside the 20 to 150 ns the design asks for, and the phases differ in length by less than 2 ns against 10 ns. chop_in's gap is the shortest by up to 0.6 ns. The settle and held states pass, and no clkgen node leaves the rails by more than 150 mV.
 
 Run: `make clkgen` (extracted chop_in and chop_fb).
 
