@@ -39,52 +39,52 @@ One short script, layout/core.py, draws the core from the kit's own device gener
 
 ![Drawn core](doc/core_layout.png)
 
-Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit 5435d97 (extracted layout).
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit b6b0e16 (extracted layout).
 
 | cell | area (um2) | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| chop_in | 552 | on-resistance of the worst path, terminals at 1.5 V, wire resistance extracted too | at most 400 ohm | 225 | 310 | 211 |
+| chop_in | 612 | on-resistance of the worst path, terminals at 1.5 V, wire resistance extracted too | at most 400 ohm | 187 | 262 | 173 |
 | chop_fb | 228 | on-resistance of the worst path over the output range, wire resistance extracted too | at most 3000 ohm | 1517 | 2169 | 1315 |
 | capnet | 32,705 | Cin over Cfb, worse side | 31.68 to 32.32 | 31.987 | 31.989 | 31.986 |
 | stage1 | 6,698 | DC gain with the outputs at stage2's level | at least 10,000 | 27,093 | 33,912 | 16,722 |
 | cmfb | 1,008 | common-mode transconductance into a steered load, worse of balanced and full swing | at least 10 uS | 16.9 | 18.2 | 15.2 |
 
-In signoff/towchop.toml these five cells are simulated from their extraction (capacitance only) in every bench. The rest (bias, stage2, chop_mid, clkgen) is still schematic, with estimated wire loads on the clock and feedback lines.
+chop_in's configuration also runs slow devices at 3.0 V and 105 C, where its switches are weakest: 367 ohm. In signoff/towchop.toml these five cells are simulated from their extraction (capacitance only) in every bench. The rest (bias, stage2, chop_mid, clkgen) is still schematic, with estimated wire loads on the clock and feedback lines.
 
 scripts/rules.py measures two of the kit's rules on every drawn cell as well: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines (the .e and .f rules and TM2.bR). `make rules` runs it, and `make test` with it. It found capnet's Metal5 plates 0.3 um apart, where 0.6 um is asked, while signoff's DRC had passed them. The array was widened, and the item stands in signoff/pending with a reason that starts with 'tool:'.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 5435d97 (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid and clkgen from their schematics, which is why signoff marks every row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset row takes eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C.
+Every figure below comes from the `.ci/run` on a clean clone of commit b6b0e16 (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid and clkgen from their schematics, which is why signoff marks every row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset row takes eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain | 31.04 to 32.96 V/V | 31.961 | 31.959 | 31.966 |
-| noise at 50 kHz, choppers held (estimate from .noise) | at most 25 nV/rtHz | 17.67 | 14.96 | 20.92 |
-| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.75 / 0.85 / 1.09 | | |
+| gain | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 |
+| noise at 50 kHz, choppers held (estimate from .noise) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 |
+| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 | | |
 | pm_dm, differential loop held | at least 55 deg | 89.4 | 90.1 | 88.7 |
 | pm_cm, common-mode loop held | at least 45 deg | 86.4 | 87.9 | 84.9 |
 | supply_current | at most 140 uA | 115.9 | | |
-| fullscale, +10 and -10 mV | at most 3 % | 0.105 | | |
+| fullscale, +10 and -10 mV | at most 3 % | 0.107 | | |
 | output_cm | at most 100 mV | 0.62 | 0.77 | 2.27 |
 | startup | at most 500 us | 199.9 | 199.9 | 199.9 |
-| ripple without mismatch (stretch) | at most 30 mV | 0.037 | | |
-| settle_phase, phase-end outputs after release (own row) | at most 1.6 mV | 0.142 | 0.125 | 0.156 |
-| input_cm, summing nodes against vcmi after release (own row) | at most 50 mV | 0.57 | 0.45 | 0.70 |
-| held_output, held differential output (own row) | at most 10 mV | 0.006 | 0.012 | 0.001 |
+| ripple without mismatch (stretch) | at most 30 mV | 0.038 | | |
+| settle_phase, phase-end outputs after release (own row) | at most 1.6 mV | 0.141 | 0.125 | 0.155 |
+| input_cm, summing nodes against vcmi after release (own row) | at most 50 mV | 0.62 | 0.49 | 0.75 |
+| held_output, held differential output (own row) | at most 10 mV | 0.006 | under 0.001 | under 0.001 |
 
 The same run prints figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain against the bridge's open-circuit imbalance (V/V) | 31.824 | 31.809 | 31.841 |
-| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 7.67 | 7.66 | 7.69 |
+| gain against the bridge's open-circuit imbalance (V/V) | 31.822 | 31.805 | 31.842 |
+| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 7.69 | 7.69 | 7.69 |
 | differential loop crossover, choppers held (kHz) | 47.2 | 49.8 | 44.5 |
 | common-mode loop crossover (kHz) | 106 | 109 | 104 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. The start-up time is mostly the eight periods that settle is held after the supply ramp. The planted circuit fault (stage2's output sources drawn at twice their width) fails the supply row, and the planted layout fault (capnet without one feedback via) fails capnet's LVS, in the same run. The run took 18 minutes on 8 cores and about 103 core-minutes, towchop's configuration 944 s of wall time and 100 core-minutes of it.
+The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. The start-up time is mostly the eight periods that settle is held after the supply ramp. The planted circuit fault (stage2's output sources drawn at twice their width) fails the supply row, and the planted layout fault (capnet without one feedback via) fails capnet's LVS, in the same run. The run took 18 minutes on 8 cores and about 100 core-minutes, towchop's configuration 926 s of wall time and 97 core-minutes of it.
 
-With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 1.09 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes over about 11 ms the ripple grows further: on the worst of 24 samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, it reaches 83.8 mV and each output stays within 212 mV of vdd/2, so the output range of vdd/2 plus or minus 0.25 V holds at full scale with 38 mV to spare (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
+With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 2.26 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes over about 11 ms the ripple grows further: on the worst of 24 samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, it reaches 83.8 mV and each output stays within 212 mV of vdd/2, so the output range of vdd/2 plus or minus 0.25 V holds at full scale with 38 mV to spare (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
 
 doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.929 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V and the ripple through the bleed. Every open item stands in signoff/pending: the model and its rows, chop_ctrl with its logic and flow rows, the model and logic faults, the hold-and-exit run, the ripple's long record and its growth, the datasheet, and one 'tool:' row for the wide-metal rule.
 
