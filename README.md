@@ -86,7 +86,7 @@ The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because 
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 2.26 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes over about 11 ms the ripple grows further: on the worst of 24 samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, it reaches 83.8 mV and each output stays within 212 mV of vdd/2, so the output range of vdd/2 plus or minus 0.25 V holds at full scale with 38 mV to spare (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.929 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V and the ripple through the bleed. Every open item stands in signoff/pending: the model and its rows, chop_ctrl with its logic and flow rows, the model and logic faults, the hold-and-exit run, the ripple's long record and its growth, the datasheet, and one 'tool:' row for the wide-metal rule.
+doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V and the ripple through the bleed. Every open item stands in signoff/pending: the model and its rows, chop_ctrl with its logic and flow rows, the model and logic faults, the hold-and-exit run, the ripple's long record and its growth, the datasheet, and one 'tool:' row for the wide-metal rule.
 
 ![Differential output at tt](doc/output_tt.png)
 

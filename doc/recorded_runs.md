@@ -125,19 +125,31 @@ Run: `python3 -m towchop.blocks pseudo_r --corner CORNER --extracted`.
 
 ## Crossings
 
-`make crossings` runs the gain, supply and startup benches of signoff/towchop.toml at the corners of runs/crossings.toml, which cross the specification's ranges: slow devices with fast passives at 3.6 V and 105 C, fast devices with slow passives at 3.0 V and -40 C, fast and hot at low supply, sf and fs at 3.3 V and 27 C, and tt at 3.0 V and 105 C and at 3.6 V and -40 C. The drawn core is simulated from its extraction, without mismatch. The run was made before the clkgen pads were retrimmed (the section above), which moves the clock edges by a fraction of a nanosecond.
+`make crossings` runs the gain, supply and startup benches of signoff/towchop.toml, and each drawn cell's own row, at the corners of runs/corners.toml, which cross the specification's ranges: slow devices with fast passives at 3.6 V and 105 C, fast devices with slow passives at 3.0 V and -40 C, fast and hot at low supply, slow and hot at low supply, sf and fs at 3.3 V and 27 C, and tt at 3.0 V and 105 C and at 3.6 V and -40 C. The drawn core is simulated from its extraction, without mismatch.
 
 | crossing | gain (V/V) | gain from the bridge (V/V) | output common mode (mV) | edge settling (us) | supply (uA) | start-up (us) | phase ends (mV) | summing nodes against vcmi (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 3.6 V, 105 C, passives bcs | 31.962 | 31.837 | 0.87 | 7.84 | 121.8 | 199.9 | 0.19 | 0.67 |
-| ff, 3.0 V, -40 C, passives wcs | 31.965 | 31.815 | 0.08 | 7.52 | 112.5 | 199.9 | 0.10 | 0.45 |
-| ff, 3.0 V, 105 C | 31.969 | 31.844 | 2.11 | 7.72 | 118.5 | 199.9 | 0.14 | 0.50 |
-| sf, 3.3 V, 27 C | 31.966 | 31.828 | 0.27 | 7.60 | 115.9 | 199.9 | 0.13 | 0.53 |
-| fs, 3.3 V, 27 C | 31.958 | 31.820 | 1.05 | 7.72 | 116.0 | 199.9 | 0.15 | 0.60 |
-| tt, 3.0 V, 105 C | 31.959 | 31.821 | 2.71 | 8.30 | 115.9 | 199.9 | 0.13 | 0.51 |
-| tt, 3.6 V, -40 C | 31.965 | 31.828 | 3.29 | 7.17 | 116.3 | 199.9 | 0.14 | 0.60 |
+| ss, 3.6 V, 105 C, passives bcs | 31.958 | 31.833 | 0.87 | 7.87 | 121.8 | 199.9 | 0.19 | 0.73 |
+| ff, 3.0 V, -40 C, passives wcs | 31.965 | 31.814 | 0.08 | 7.53 | 112.5 | 199.9 | 0.10 | 0.50 |
+| ff, 3.0 V, 105 C | 31.966 | 31.840 | 2.11 | 7.76 | 118.5 | 199.9 | 0.14 | 0.55 |
+| ss, 3.0 V, 105 C | 31.941 | 31.790 | 3.12 | 8.77 | 114.2 | 199.9 | 0.14 | 0.59 |
+| sf, 3.3 V, 27 C | 31.966 | 31.828 | 0.27 | 7.61 | 115.9 | 199.9 | 0.13 | 0.58 |
+| fs, 3.3 V, 27 C | 31.955 | 31.818 | 1.05 | 7.74 | 116.0 | 199.9 | 0.15 | 0.66 |
+| tt, 3.0 V, 105 C | 31.954 | 31.816 | 2.71 | 8.33 | 115.9 | 199.9 | 0.13 | 0.57 |
+| tt, 3.6 V, -40 C | 31.966 | 31.828 | 3.29 | 7.17 | 116.3 | 199.9 | 0.13 | 0.65 |
 
-Every row of the specification that these benches carry holds at every crossing, and so do the project's own rows. No crossing failed.
+| crossing | chop_in on-resistance (ohm) | chop_fb on-resistance (ohm) | capnet ratio | stage1 gain (V/V) | cmfb transconductance (uS) |
+|---|---|---|---|---|---|
+| ss, 3.6 V, 105 C, passives bcs | 224 | 1792 | 31.986 | 20,920 | 14.7 |
+| ff, 3.0 V, -40 C, passives wcs | 172 | 1331 | 31.989 | 30,660 | 18.7 |
+| ff, 3.0 V, 105 C | 257 | 1853 | 31.986 | 11,467 | 15.2 |
+| ss, 3.0 V, 105 C | 367 | 2729 | 31.989 | 12,660 | 14.6 |
+| sf, 3.3 V, 27 C | 192 | 1528 | 31.987 | 27,288 | 17.0 |
+| fs, 3.3 V, 27 C | 181 | 1496 | 31.987 | 26,285 | 16.8 |
+| tt, 3.0 V, 105 C | 305 | 2235 | 31.987 | 12,224 | 14.9 |
+| tt, 3.6 V, -40 C | 118 | 1019 | 31.987 | 34,774 | 18.6 |
+
+Every row of the specification that these benches carry holds at every crossing, and so do the project's own rows and the drawn cells' rows. Hot and at low supply is the hard place: stage1's gain falls to 11,467 and the switches are weakest. An earlier run found chop_in at 443 ohm slow and hot at 3.0 V, which doc/failures.md describes; this record is from after its fix, and chop_in's configuration now carries that crossing as a fourth corner.
 
 Run: `make crossings JOBS=4`, extracted core.
 
@@ -147,34 +159,34 @@ Run: `make crossings JOBS=4`, extracted core.
 
 | sample | residual offset (uV) | ripple (mV peak) | phase ends (mV) | output common mode (mV) | xp - xn (uV) |
 |---|---|---|---|---|---|
-| 1 | 0.819 | 19.6 | 40.3 | 9.06 | 241 |
-| 2 | 0.541 | 1.35 | 3.11 | 10.5 | 24 |
-| 3 | 0.827 | 11.4 | 23.6 | 13.1 | -151 |
-| 4 | 0.363 | 16.4 | 33.6 | 4.42 | 206 |
-| 5 | 0.276 | 50.5 | 104 | 14.6 | -637 |
-| 6 | 0.200 | 8.58 | 17.8 | 7.27 | -106 |
-| 7 | 0.026 | 29.0 | 59.5 | 4.77 | 362 |
-| 8 | 0.408 | 5.24 | 10.9 | 9.09 | 67 |
-| 9 | 0.059 | 7.34 | 15.1 | 10.8 | 91 |
-| 10 | 0.496 | 37.8 | 77.5 | 2.96 | -481 |
-| 11 | 1.30 | 6.90 | 14.3 | 9.53 | -91 |
-| 12 | 0.084 | 0.24 | 0.65 | 1.41 | -6 |
-| 13 | 0.392 | 3.54 | 7.41 | 6.77 | -51 |
-| 14 | 0.222 | 27.1 | 56.1 | 2.18 | 344 |
-| 15 | 0.141 | 3.77 | 7.76 | 8.54 | 48 |
-| 16 | 0.293 | 1.14 | 2.48 | 7.74 | 11 |
-| 17 | 0.510 | 7.87 | 16.4 | 7.88 | 103 |
-| 18 | 0.405 | 10.9 | 22.4 | 2.32 | 132 |
-| 19 | 0.182 | 51.8 | 106 | 9.08 | -645 |
-| 20 | 0.605 | 19.9 | 40.9 | 1.52 | 249 |
-| 21 | 0.128 | 14.2 | 30.0 | 15.0 | 160 |
-| 22 | 0.293 | 20.2 | 41.8 | 20.2 | -244 |
-| 23 | 0.507 | 29.3 | 60.1 | 0.15 | 369 |
-| 24 | 0.082 | 22.9 | 47.0 | 13.2 | 292 |
+| 1 | 0.122 | 19.6 | 40.3 | 9.06 | 241 |
+| 2 | 0.058 | 1.35 | 3.11 | 10.5 | 24 |
+| 3 | 0.309 | 11.4 | 23.6 | 13.1 | -151 |
+| 4 | 1.430 | 16.4 | 33.6 | 4.42 | 206 |
+| 5 | 1.523 | 50.5 | 104 | 14.6 | -637 |
+| 6 | 0.298 | 8.58 | 17.8 | 7.27 | -106 |
+| 7 | 1.103 | 29 | 59.5 | 4.77 | 362 |
+| 8 | 0.378 | 5.24 | 10.9 | 9.09 | 68 |
+| 9 | 0.318 | 7.34 | 15.1 | 10.8 | 91 |
+| 10 | 0.873 | 37.8 | 77.5 | 2.96 | -481 |
+| 11 | 0.577 | 6.9 | 14.3 | 9.53 | -91 |
+| 12 | 0.587 | 0.244 | 0.659 | 1.41 | -6 |
+| 13 | 0.138 | 3.54 | 7.41 | 6.77 | -51 |
+| 14 | 0.235 | 27.1 | 56.1 | 2.18 | 344 |
+| 15 | 0.318 | 3.77 | 7.75 | 8.54 | 49 |
+| 16 | 1.071 | 1.14 | 2.48 | 7.74 | 11 |
+| 17 | 0.660 | 7.87 | 16.4 | 7.88 | 103 |
+| 18 | 0.222 | 10.9 | 22.4 | 2.32 | 132 |
+| 19 | 0.134 | 51.8 | 106 | 9.08 | -645 |
+| 20 | 0.692 | 19.9 | 40.9 | 1.52 | 249 |
+| 21 | 1.333 | 14.2 | 30 | 15 | 160 |
+| 22 | 0.261 | 20.2 | 41.9 | 20.2 | -244 |
+| 23 | 0.517 | 29.3 | 60.1 | 0.149 | 369 |
+| 24 | 0.719 | 22.9 | 47 | 13.2 | 292 |
 
-The residual offset stays under 1.3 uV, far inside 100 uV, because the chopped first stage's offset averages out over whole periods. What it leaves is the ripple: a median of 12.8 mV and a worst of 51.8 mV peak (sample 19), with phase ends up to 106 mV apart, so a sampler that takes the end of one phase alone reads up to 1.7 mV at the input. The output common mode spreads to 20.2 mV, because the common-mode loop's modest gain turns the stage-1 loads' current mismatch into a few mV each. Without mismatch it is within 3.3 mV at every corner and crossing.
+The residual offset stays under 1.6 uV, far inside 100 uV, because the chopped first stage's offset averages out over whole periods. What it leaves is the ripple: a median of 12.8 mV and a worst of 51.8 mV peak (sample 19), with phase ends up to 106 mV apart, so a sampler that takes the end of one phase alone reads up to 1.7 mV at the input. The output common mode spreads to 20.2 mV, because the common-mode loop's modest gain turns the stage-1 loads' current mismatch into a few mV each. Without mismatch it is within 3.3 mV at every corner and crossing.
 
-Run: `make spreads JOBS=3` (first command), extracted core, before the clkgen pad retrim.
+Run: `make spreads JOBS=3` (first command), extracted core.
 
 ## Gain over 8 samples at tt
 
@@ -182,19 +194,19 @@ The second command of `make spreads` runs the gain bench at tt over eight fixed-
 
 | sample | gain (V/V) | gain from the bridge (V/V) | output common mode (mV) | edge settling (us) |
 |---|---|---|---|---|
-| none | 31.961 | 31.824 | 0.62 | 7.67 |
-| 1 | 31.947 | 31.810 | 9.53 | 9.74 |
-| 2 | 31.944 | 31.807 | 10.85 | 8.60 |
-| 3 | 31.965 | 31.827 | 13.25 | 9.58 |
-| 4 | 31.952 | 31.814 | 4.86 | 9.69 |
+| none | 31.960 | 31.822 | 0.62 | 7.69 |
+| 1 | 31.946 | 31.809 | 9.53 | 9.74 |
+| 2 | 31.943 | 31.806 | 10.85 | 8.62 |
+| 3 | 31.964 | 31.826 | 13.25 | 9.58 |
+| 4 | 31.951 | 31.813 | 4.86 | 9.69 |
 | 5 | 32.003 | 31.865 | 15.27 | 9.89 |
-| 6 | 31.962 | 31.824 | 7.58 | 9.49 |
-| 7 | 31.929 | 31.792 | 5.30 | 9.81 |
-| 8 | 31.960 | 31.822 | 9.55 | 9.30 |
+| 6 | 31.961 | 31.823 | 7.58 | 9.49 |
+| 7 | 31.928 | 31.791 | 5.30 | 9.81 |
+| 8 | 31.959 | 31.821 | 9.55 | 9.30 |
 
-The gain spreads by 0.23 % (31.929 to 32.003), well inside the 3 % of the row. With mismatch the output carries the first stage's offset as a wave with exponential edges, so it no longer comes within 0.1 % of its phase-end value early in each half period: the edge settling grows from 7.7 us to 8.6 to 9.9 us of the 10 us half period. A sampler must therefore average whole chopper periods (or sample the same point of both phases and average the two), which every bench here does.
+The gain spreads by 0.23 % (31.928 to 32.003), well inside the 3 % of the row. With mismatch the output carries the first stage's offset as a wave with exponential edges, so it no longer comes within 0.1 % of its phase-end value early in each half period: the edge settling grows from 7.7 us to 8.6 to 9.9 us of the 10 us half period. A sampler must therefore average whole chopper periods (or sample the same point of both phases and average the two), which every bench here does.
 
-Run: `make spreads JOBS=3` (second command), extracted core, before the clkgen pad retrim.
+Run: `make spreads JOBS=3` (second command), extracted core.
 
 ## Ripple through the summing-node bleed at tt
 
@@ -218,12 +230,12 @@ The ripple of a mismatched die grows as the pseudo-resistors bleed the charge th
 
 | window | ripple (mV peak) | phase ends (mV) | mean of xp - xn (uV) | largest output excursion from vdd/2 (mV) | gain against the bridge's 10 mV (V/V) |
 |---|---|---|---|---|---|
-| offset bench window (80 to 280 us) | 60.0 | 140.5 | -480 | 203.1 | 31.859 |
-| last ten periods (780 to 980 us) | 83.8 | 172.5 | -26 | 211.3 | 31.882 |
+| offset bench window (80 to 280 us) | 60.0 | 140.5 | -480 | 203.0 | 31.852 |
+| last ten periods (780 to 980 us) | 83.8 | 172.5 | -26 | 211.1 | 31.875 |
 
 The gain holds with the ripple on top: averaged over whole periods it moves by 0.07 % as the summing nodes bleed, and it stays within 0.2 % of the bridge-referred gain without mismatch (31.82 at tt, gain bench). Each output stays within 212 mV of vdd/2 at full scale on this sample, inside the stated range of 0.25 V, with 38 mV to spare. The 160 mV that full scale adds on each side and the half-ripple of about 42 mV account for most of it.
 
-Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core, before the clkgen pad retrim.
+Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core.
 
 ## Not run
 
