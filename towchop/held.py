@@ -115,6 +115,34 @@ def ngspice(folder, text):
         raise ValueError(f"ngspice failed in {folder}")
 
 
+def run(deck, bench, header, netlist, run_dir):
+    """Settle transient, then the held analysis of deck; the bench's figures."""
+    root = Path(__file__).resolve().parent.parent
+    top = (root / "cells" / "towchop.spice").read_text()
+    title, body, control = split_deck((root / deck).read_text())
+    cells = "\n".join([header, netlist, top])
+
+    # settle transient
+    ramped = body
+    for line, ramp in RAMPS.items():
+        ramped = ramped.replace(line, ramp)
+    settle = "\n".join([title, cells, ramped, SETTLE_TRAN])
+    ngspice(run_dir / "settle", settle)
+    last = read_raw(run_dir / "settle" / "settle.raw")
+
+    # held run
+    # ngspice solves for node voltages, and the cap_cmim series resistors put some
+    # 600 S on xp and xn, so their voltages are only good to about 1e-4 of their
+    # value. At 1.1 V that is volts at the outputs after the held gain of 1e6, so
+    # we put the bench ground at -vcmi and xp and xn sit near node 0.
+    offset = -summing_level(last)
+    held = "\n".join([title, cells, shift_ground(body, offset), nodesets(last, offset), control])
+    ngspice(run_dir / "held", held)
+    figures = post.BENCHES[bench](run_dir / "held")
+    figures.update(post.held_output(run_dir / "held"))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
@@ -127,30 +155,8 @@ def main(argv=None):
     except KeyError as missing:
         print(f"{args.bench}: {missing} is not set", file=sys.stderr)
         return 1
-    root = Path(__file__).resolve().parent.parent
-    top = (root / "cells" / "towchop.spice").read_text()
     try:
-        title, body, control = split_deck((root / args.deck).read_text())
-        cells = "\n".join([header, netlist, top])
-
-        # settle transient
-        ramped = body
-        for line, ramp in RAMPS.items():
-            ramped = ramped.replace(line, ramp)
-        settle = "\n".join([title, cells, ramped, SETTLE_TRAN])
-        ngspice(run_dir / "settle", settle)
-        last = read_raw(run_dir / "settle" / "settle.raw")
-
-        # held run
-        # ngspice solves for node voltages, and the cap_cmim series resistors put some
-        # 600 S on xp and xn, so their voltages are only good to about 1e-4 of their
-        # value. At 1.1 V that is volts at the outputs after the held gain of 1e6, so
-        # we put the bench ground at -vcmi and xp and xn sit near node 0.
-        offset = -summing_level(last)
-        held = "\n".join([title, cells, shift_ground(body, offset), nodesets(last, offset), control])
-        ngspice(run_dir / "held", held)
-        figures = post.BENCHES[args.bench](run_dir / "held")
-        figures.update(post.held_output(run_dir / "held"))
+        figures = run(args.deck, args.bench, header, netlist, run_dir)
     except (OSError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,74 @@
+towchop model: capnet's capacitors, summing-node parasitic and pseudo-resistance
+*cells: capnet bias
+
+Vdd vdd 0 {vdd}
+Ib vdd ibias 5u
+Rib vdd ibias 10meg
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Vst st 0 0
+Vstb stb 0 {vdd}
+
+* copy 1: summing nodes held, each bottom-plate group driven alone
+Vxp xp1 0 {vdd/3}
+Vxn xn1 0 {vdd/3}
+Vcinp cinp1 0 dc {vdd/2} ac 0
+Vcinn cinn1 0 dc {vdd/2} ac 0
+Vfbp fbp1 0 dc {vdd/2} ac 0
+Vfbn fbn1 0 dc {vdd/2} ac 0
+X1 cinp1 cinn1 fbp1 fbn1 xp1 xn1 vcmi vpr vcmo st stb vdd 0 capnet
+
+* copy 2: bottom plates at their levels, a test current into xp2
+Vcinp2 cinp2 0 {vdd/2}
+Vcinn2 cinn2 0 {vdd/2}
+Vfbp2 fbp2 0 {vdd/2}
+Vfbn2 fbn2 0 {vdd/2}
+Ixp 0 xp2 dc 0 ac 0
+X2 cinp2 cinn2 fbp2 fbn2 xp2 xn2 vcmi vpr vcmo st stb vdd 0 capnet
+
+.control
+set num_threads=1
+op
+let xdc = (v(xp2) - v(vcmi))*1e3
+echo "xdc_mv = $&xdc"
+
+* charge each group moves onto its summing node, at 10 kHz
+* Each result goes into a variable, because a vector stays in its own plot.
+alter vcinp acmag = 1
+ac lin 1 10k 10k
+let c = abs(real(imag(vxp#branch)/(2*pi*10k)))*1e12
+set cin_p = "$&c"
+alter vcinp acmag = 0
+alter vfbp acmag = 1
+ac lin 1 10k 10k
+let c = abs(real(imag(vxp#branch)/(2*pi*10k)))*1e12
+set cfb_p = "$&c"
+alter vfbp acmag = 0
+alter vcinn acmag = 1
+ac lin 1 10k 10k
+let c = abs(real(imag(vxn#branch)/(2*pi*10k)))*1e12
+set cin_n = "$&c"
+alter vcinn acmag = 0
+alter vfbn acmag = 1
+ac lin 1 10k 10k
+let c = abs(real(imag(vxn#branch)/(2*pi*10k)))*1e12
+set cfb_n = "$&c"
+alter vfbn acmag = 0
+let cin_pf = ($cin_p + $cin_n)/2
+let cfb_pf = ($cfb_p + $cfb_n)/2
+echo "cin_pf = $&cin_pf"
+echo "cfb_pf = $&cfb_pf"
+
+* whole capacitance on xp2 with every plate at AC ground
+* At -40 C the pseudo-resistors pass less than the junctions leak, so the
+* summing nodes' DC level is not vcmi and a DC test current reads nonsense.
+* The pseudo-resistance is read as the real part of the node's admittance at 1 Hz.
+alter ixp acmag = 1
+ac lin 1 10k 10k
+let ctot = real(imag(1/v(xp2))/(2*pi*10k))*1e12
+echo "cnode_pf = $&ctot"
+ac lin 1 1 1
+let g = real(1/v(xp2))
+let r_gohm = 1/g/1e9
+echo "r_pr_gohm = $&r_gohm"
+.endc
+.end
