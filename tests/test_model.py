@@ -168,3 +168,40 @@ def test_read_figures_known_answer():
 def test_read_figures_fails_on_missing_doubled_or_garbled_lines(log):
     with pytest.raises(ValueError):
         model.read_figures(log, ["gm1_us", "cgate_ff"])
+
+
+# linearity
+
+def test_transfer_with_a_flat_stage2_gain_is_a_line():
+    levels = np.linspace(-0.5, 0.5, 11)
+    vin = np.linspace(-10e-3, 10e-3, 21)
+    vout = model.transfer(vin, 8e-12, 0.25e-12, 0.2e-12, 1e4, levels, np.full(11, 100.0))
+    assert model.nonlinearity(vin, vout) == pytest.approx(0, abs=1e-9)
+    # G = 32 / (1 + 1 / (A beta)) with beta = 0.25 / 8.45
+    assert vout[-1] / vin[-1] == pytest.approx(32 / (1 + 8.45 / 0.25 / 1e6), rel=1e-6)
+
+
+def test_transfer_bends_where_stage2_loses_gain():
+    levels = np.linspace(-0.5, 0.5, 11)
+    gains = np.where(np.abs(levels) > 0.25, 1.0, 100.0)
+    vin = np.linspace(-10e-3, 10e-3, 21)
+    bent = model.nonlinearity(vin, model.transfer(vin, 8e-12, 0.25e-12, 0.2e-12, 10.0, levels, gains))
+    flat = model.nonlinearity(vin, model.transfer(vin, 8e-12, 0.25e-12, 0.2e-12, 10.0, levels, np.full(11, 100.0)))
+    assert bent > 1e-3 > flat
+
+
+def test_nonlinearity_known_answer():
+    vin = np.array([0.0, 1.0, 2.0])
+    assert model.nonlinearity(vin, np.array([0.0, 1.1, 2.0])) == pytest.approx(0.05)
+    assert model.nonlinearity(vin, np.array([0.0, 0.9, 2.0])) == pytest.approx(0.05)
+
+
+def test_transfer_refuses_an_input_beyond_the_swept_levels():
+    levels = np.linspace(-0.1, 0.1, 11)
+    with pytest.raises(ValueError):
+        model.transfer([10e-3], 8e-12, 0.25e-12, 0.2e-12, 1e4, levels, np.full(11, 100.0))
+
+
+def test_transfer_refuses_unsorted_levels():
+    with pytest.raises(ValueError):
+        model.transfer([0.0], 8e-12, 0.25e-12, 0.2e-12, 1e4, [0.1, -0.1], [100.0, 100.0])

@@ -18,6 +18,7 @@ R_ARM = 5e3
 BAND = (0.1, 10.0)
 HARMONICS = 199
 DECKS = ("stage1", "capnet", "chop_in", "stage2")
+SUMMING_LEVEL_MV = 20
 
 
 @dataclass(frozen=True)
@@ -132,6 +133,39 @@ def ripple_approach(t, gm1, vos1, period, cm, beta, tau_pseudo):
     steady = ripple_steady(gm1, vos1, period, cm)
     rate = (1 - correction_share(omega_c, period)) / tau_pseudo
     return steady - (steady - start) * np.exp(-rate * np.asarray(t, dtype=float))
+
+
+# linearity
+
+def transfer(vin, cin, cfb, cp, a1, levels, a2):
+    """V_out(V_in) from V_in = ((Cin + Cfb + Cp) V_d(V_out) + Cfb V_out) / Cin, V_d = integral of dV / (A1 A2(V))
+
+    levels and a2 are stage2's differential output levels and its DC gain at
+    each, from a block sweep; V_out must stay inside the swept levels.
+    """
+    levels = np.asarray(levels, dtype=float)
+    a2 = np.asarray(a2, dtype=float)
+    if levels.ndim != 1 or levels.shape != a2.shape or len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError("stage2's levels must increase and match its gains")
+    if not (np.all(np.isfinite(a2)) and np.all(a2 > 0)):
+        raise ValueError("stage2's gain must be positive and finite")
+    grid = np.linspace(levels[0], levels[-1], 4001)
+    slope = 1 / (a1 * np.interp(grid, levels, a2))
+    error = np.concatenate([[0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(grid))])
+    error -= np.interp(0, grid, error)
+    inputs = ((cin + cfb + cp) * error + cfb * grid) / cin
+    vin = np.asarray(vin, dtype=float)
+    if np.any(vin < inputs[0]) or np.any(vin > inputs[-1]):
+        raise ValueError("the input drives the output outside stage2's swept levels")
+    return np.interp(vin, inputs, grid)
+
+
+def nonlinearity(vin, vout):
+    """Largest distance of V_out from the line through its end points, over the end points' span"""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    line = vout[0] + (vout[-1] - vout[0]) * (vin - vin[0]) / (vin[-1] - vin[0])
+    return float(np.max(np.abs(vout - line)) / abs(vout[-1] - vout[0]))
 
 
 # noise, V^2/Hz referred to the bridge, differential
@@ -278,14 +312,17 @@ def compose(deck, header, netlist):
     return "\n".join([lines[0], header, netlist, *lines[1:]]) + "\n"
 
 
-def simulate(header, netlist, folder, temp_c):
+def simulate(header, netlist, folder, temp_c, runner=None):
     """Run the four block decks in folder and gather the parameters."""
     folder = Path(folder)
+    runner = runner or held_ngspice
     logs = {}
     for deck in DECKS:
-        logs[deck] = held_ngspice(folder / deck, compose(deck, header, netlist))
+        logs[deck] = runner(folder / deck, compose(deck, header, netlist))
     s1 = read_figures(logs["stage1"], ["gm1_us", "cgate_ff", "unbalance_na", "a1"])
-    cap = read_figures(logs["capnet"], ["r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf"])
+    cap = read_figures(logs["capnet"], ["xdc_mv", "r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf"])
+    if abs(cap["xdc_mv"]) > SUMMING_LEVEL_MV:
+        raise ValueError(f"capnet's summing node sits {cap['xdc_mv']:.1f} mV off vcmi in the operating point")
     sw = read_figures(logs["chop_in"], ["r_on"])
     s2 = read_figures(logs["stage2"], ["a2", "cm_pf"])
     spectrum = measure.read_wrdata(folder / "stage1" / "stage1_noise.txt", ["inoise_spectrum"])
@@ -306,6 +343,17 @@ def simulate(header, netlist, folder, temp_c):
         noise_freq=spectrum["frequency"],
         noise_density=spectrum["inoise_spectrum"],
     )
+
+
+def swing(header, netlist, folder, runner=None):
+    """stage2's differential output levels and DC gain at each, from benches/model/stage2_swing.sp."""
+    runner = runner or held_ngspice
+    log = runner(Path(folder) / "stage2_swing", compose("stage2_swing", header, netlist))
+    points = re.findall(r"^swing_(\d+) = (\S+) a2 = (\S+)\s*$", log, re.M)
+    if len(points) != 11 or sorted(int(k) for k, _, _ in points) != list(range(11)):
+        raise ValueError(f"stage2_swing printed {len(points)} of its 11 levels")
+    levels, gains = zip(*sorted((float(level), float(gain)) for _, level, gain in points))
+    return np.array(levels), np.array(gains)
 
 
 def held_ngspice(folder, text):

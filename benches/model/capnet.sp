@@ -25,6 +25,10 @@ Vfbn2 fbn2 0 {vdd/2}
 Ixp 0 xp2 dc 0 ac 0
 X2 cinp2 cinn2 fbp2 fbn2 xp2 xn2 vcmi vpr vcmo st stb vdd 0 capnet
 
+* Only the pseudo-resistors hold xp2 and xn2, so the operating point can
+* land a few hundred mV off vcmi; the nodesets start it near vcmi.
+.nodeset v(xp2)={vdd/3} v(xn2)={vdd/3}
+
 .control
 set num_threads=1
 op
