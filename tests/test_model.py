@@ -205,3 +205,42 @@ def test_transfer_refuses_an_input_beyond_the_swept_levels():
 def test_transfer_refuses_unsorted_levels():
     with pytest.raises(ValueError):
         model.transfer([0.0], 8e-12, 0.25e-12, 0.2e-12, 1e4, [0.1, -0.1], [100.0, 100.0])
+
+
+# block runs
+
+LOGS = {
+    "stage1": "gm1_us = 300\ncgate_ff = 220\nunbalance_na = -150\na1 = 27000\n",
+    "capnet": "xdc_mv = 0.5\nr_pr_gohm = 1.2\ncin_pf = 8\ncfb_pf = 0.25\ncnode_pf = 8.45\n",
+    "chop_in": "r_on = 200\n",
+    "stage2": "a2 = 107\ncm_pf = 29.4\n",
+}
+NOISE = "frequency inoise_spectrum\n1000 2e-8\n1e7 1e-8\n"
+
+
+def write_runs(folder, logs=LOGS):
+    for deck, text in logs.items():
+        (folder / deck).mkdir(parents=True)
+        (folder / deck / "run.log").write_text(text)
+    (folder / "stage1" / "stage1_noise.txt").write_text(NOISE)
+
+
+def test_gather_known_answer(tmp_path):
+    write_runs(tmp_path)
+    p = model.gather(tmp_path, 27.0)
+    assert p.vos1 == pytest.approx(-0.5e-3)
+    assert p.cp == pytest.approx(0.2e-12 + 0.22e-12)
+    assert p.r_pseudo == pytest.approx(1.2e9)
+    assert p.noise_density[-1] == pytest.approx(1e-8)
+
+
+def test_gather_refuses_a_summing_node_off_vcmi(tmp_path):
+    write_runs(tmp_path, LOGS | {"capnet": LOGS["capnet"].replace("xdc_mv = 0.5", "xdc_mv = 450")})
+    with pytest.raises(ValueError):
+        model.gather(tmp_path, 27.0)
+
+
+def test_gather_fails_without_a_log(tmp_path):
+    write_runs(tmp_path, {deck: text for deck, text in LOGS.items() if deck != "chop_in"})
+    with pytest.raises(OSError):
+        model.gather(tmp_path, 27.0)

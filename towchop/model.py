@@ -316,9 +316,15 @@ def simulate(header, netlist, folder, temp_c, runner=None):
     """Run the four block decks in folder and gather the parameters."""
     folder = Path(folder)
     runner = runner or held_ngspice
-    logs = {}
     for deck in DECKS:
-        logs[deck] = runner(folder / deck, compose(deck, header, netlist))
+        runner(folder / deck, compose(deck, header, netlist))
+    return gather(folder, temp_c)
+
+
+def gather(folder, temp_c):
+    """Parameters from the logs and the noise file of a finished set of block runs."""
+    folder = Path(folder)
+    logs = {deck: (folder / deck / "run.log").read_text() for deck in DECKS}
     s1 = read_figures(logs["stage1"], ["gm1_us", "cgate_ff", "unbalance_na", "a1"])
     cap = read_figures(logs["capnet"], ["xdc_mv", "r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf"])
     if abs(cap["xdc_mv"]) > SUMMING_LEVEL_MV:

@@ -63,9 +63,9 @@ echo "cin_pf = $&cin_pf"
 echo "cfb_pf = $&cfb_pf"
 
 * whole capacitance on xp2 with every plate at AC ground
-* At -40 C the pseudo-resistors pass less than the junctions leak, so the
-* summing nodes' DC level is not vcmi and a DC test current reads nonsense.
-* The pseudo-resistance is read as the real part of the node's admittance at 1 Hz.
+* A 10 pA DC test current moved xp2 by about 300 mV at ss_cold, far beyond
+* the pseudo-resistors' small-signal range, so their resistance is read as
+* the real part of the node's admittance at 1 Hz instead.
 alter ixp acmag = 1
 ac lin 1 10k 10k
 let ctot = real(imag(1/v(xp2))/(2*pi*10k))*1e12

@@ -71,3 +71,7 @@ cmfb's row, the common-mode transconductance into a copy of one steered load, wa
 ## chop_in above 400 ohm when slow and hot at low supply
 
 The crossings of the drawn cells' own rows added slow devices at 3.0 V and 105 C, the corner where a transmission gate at mid-supply is weakest, and chop_in's worst path measured 443 ohm there against its 400 ohm (extracted). The three signed corners had not shown it, because ss_cold gains more from the cold than it loses from the slow devices. Each switch is now w=22u (NMOS) and w=36u (PMOS) instead of 18u and 30u, which gives 367 ohm at that crossing, and chop_in's configuration carries the crossing as a fourth corner so that the row holds it. The wider gates load the in lines with 66 fF instead of 55 fF, so clkgen's fb and md pads were trimmed again.
+
+## The model's block decks on the extraction
+
+The model's stage1 deck first read gm and the gate capacitance of the input pair from the devices by name (`@n.xs1.xma1...`), which the extraction renumbers, so the first run under signoff stopped. It now reads both at the terminals of a second stage1 copy whose outputs are held at the stage2 level (the differential output current for gm, the input current at 10 kHz for the capacitance). The capnet deck then read the pseudo-resistance as 10 pA over the DC step it gives. At ss_cold that current moved the summing node about 300 mV, far outside the small-signal range, and the figure came out negative. The resistance is now the real part of the node's admittance at 1 Hz. In the record over 24 mismatch runs one operating point at 27 C still landed 450 mV off vcmi and gave 6 Mohm. The deck now starts xp2 and xn2 from nodesets at vdd/3, and the model stops when the summing node sits more than 20 mV off vcmi.

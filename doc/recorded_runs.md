@@ -220,7 +220,7 @@ The real pseudo-resistors bleed the charge on xp and xn over seconds, which no c
 | bleed, 680 to 880 us | 67.6 mV | 12.5 uV |
 | bleed, last ten periods (3780 to 3980 us) | 68.5 mV | -1.8 uV |
 
-The ripple grows. The differential loop crosses over at 47 kHz (stability bench, tt), so within each half period it still takes back part of the first stage's offset, and xp - xn holds +518 uV against it. As the bleed removes that charge the ripple rises to the full gm1 Vos1 T/(4 Cm) of this sample, 68.5 mV, 1.9 times the bench's figure. Each output then stays within 72.8 mV of vdd/2. Full scale adds 160 mV on each side (an earlier version of this record said 80 mV, which is half the true figure), so this sample would reach about 233 mV, inside the range of 0.25 V. The full-scale run in the next section checks that directly on the worst sample of the 24. The plan's expectation that the ripple does not grow does not hold, and the row stands open in signoff/pending. The model is to carry the same approach at 105 C over the eight samples, which is not built yet.
+The ripple grows. The differential loop crosses over at 47 kHz (stability bench, tt), so within each half period it still takes back part of the first stage's offset, and xp - xn holds +518 uV against it. As the bleed removes that charge the ripple rises to the full gm1 Vos1 T/(4 Cm) of this sample, 68.5 mV, 1.9 times the bench's figure. Each output then stays within 72.8 mV of vdd/2. Full scale adds 160 mV on each side (an earlier version of this record said 80 mV, which is half the true figure), so this sample would reach about 233 mV, inside the range of 0.25 V. The full-scale run in the next section checks that directly on the worst sample of the 24. The plan's expectation that the ripple does not grow does not hold, and the row stands open in signoff/pending. The model carries the same approach over the eight samples at three temperatures (The model's long records, below).
 
 Run: `make r2` (`python3 scripts/r2_ripple.py build/signoff/towchop.sim.offset/spec/offset/tt_temp_-40_sample_5 --folder build/r2`, 30 min on one thread), schematic, on the cells of commit 0302d46, before the repairs of the first circuit's review. It was not run again on the present cells; the next section runs the same bleed on the extracted core.
 
@@ -237,6 +237,49 @@ The gain holds with the ripple on top: averaged over whole periods it moves by 0
 
 Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core.
 
+## The model's long records
+
+`make model-records` runs the model's block decks (benches/model/) on the extracted core and computes, from their parameters, what no transistor run reaches: the in-band noise of each source, the transfer from -10 to +10 mV, and the ripple's approach to its steady state over seconds. The first part runs at tt, ss_cold and ff_hot without mismatch. The second runs at tt and 3.3 V, at -40, 27 and 105 C, with the block decks' mismatch seeds 1 to 8. The kit draws mismatch in the order in which a netlist is expanded, so seed k of a block deck is not the same die as sample k of the whole-circuit offset bench. Each sample's parameters come from its own block runs.
+
+| corner | bridge (nV/rtHz) | chop_in | stage1, folded | pseudo-resistors | in band | 0.1 to 10 Hz (uVrms) | gain, -10 to +10 mV | nonlinearity (ppm of span) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.10 | 2.60 | 13.87 | 1.72 | 16.88 | 0.0531 | 31.9878 | 0.003 |
+| ss_cold | 8.02 | 2.60 | 11.47 | 1.43 | 14.31 | 0.0450 | 31.9890 | 0.003 |
+| ff_hot | 10.22 | 2.79 | 16.78 | 2.09 | 19.95 | 0.0628 | 31.9862 | 0.005 |
+
+Chopping folds the first stage's 1/f noise into the band with the weights 8/(pi^2 n^2) of the odd harmonics, so the in-band density is flat and the 0.1 to 10 Hz noise is that density over 9.9 Hz: 0.045 to 0.063 uVrms, a third of the stretch row's 0.15 uVrms. The model counts the bridge, chop_in's on-resistance, the first stage (bias and cmfb included) referred through (Cin + Cfb + Cp)/Cin, and the pseudo-resistors' current noise through Cin. It has no second-stage noise and no flicker outside the choppers, since the bridge arms of the bench are ideal resistors. The transfer holds the loop gain only (stage1's DC gain times stage2's over its output range, 103 to 109), so the tiny nonlinearity says that the loop gain does not limit linearity. It leaves out the MIM capacitors' voltage dependence and the charge each chopper edge injects. Its gain of 31.988 V/V at tt is 0.09 % above the gain bench's 31.960, the part of the chopper edges' kick that the average over whole periods keeps.
+
+| temp (C) | seed | Vos1 (uV) | ripple at release (mV) | at 10 ms | at 100 ms | steady (mV) | approach (ms) | output at +10 mV, steady (mV from vdd/2) |
+|---|---|---|---|---|---|---|---|---|
+| -40 | 1 | -676 | 21.9 | 27.6 | 41.5 | 42.3 | 30.5 | 181 |
+| -40 | 2 | -727 | 23.6 | 30.1 | 44.6 | 45.2 | 27.9 | 182 |
+| -40 | 3 | 615 | 19.9 | 24.9 | 37.3 | 38.0 | 31.4 | 179 |
+| -40 | 4 | 623 | 20.2 | 25.1 | 37.8 | 38.7 | 32.9 | 179 |
+| -40 | 5 | 688 | 22.3 | 28.1 | 42.2 | 43.0 | 30.6 | 181 |
+| -40 | 6 | 745 | 24.2 | 30.3 | 45.8 | 46.7 | 31.6 | 183 |
+| -40 | 7 | -386 | 12.5 | 15.7 | 23.5 | 23.9 | 30.4 | 172 |
+| -40 | 8 | -448 | 14.5 | 18.3 | 27.2 | 27.7 | 30.0 | 174 |
+| 27 | 1 | -711 | 22.1 | 27.9 | 37.3 | 37.4 | 21.3 | 178 |
+| 27 | 2 | -722 | 22.5 | 28.6 | 37.7 | 37.8 | 19.8 | 179 |
+| 27 | 3 | 613 | 19.1 | 23.9 | 31.9 | 32.0 | 21.4 | 176 |
+| 27 | 4 | 618 | 19.2 | 23.9 | 32.2 | 32.3 | 22.5 | 176 |
+| 27 | 5 | 730 | 22.8 | 28.6 | 38.3 | 38.4 | 21.5 | 179 |
+| 27 | 6 | 747 | 23.3 | 29.4 | 39.3 | 39.4 | 20.9 | 180 |
+| 27 | 7 | -384 | 11.9 | 15.0 | 20.0 | 20.1 | 21.2 | 170 |
+| 27 | 8 | -458 | 14.2 | 17.9 | 23.8 | 23.8 | 21.1 | 172 |
+| 105 | 1 | -751 | 21.9 | 27.0 | 32.8 | 32.8 | 16.0 | 176 |
+| 105 | 2 | -725 | 21.2 | 26.2 | 31.5 | 31.6 | 15.1 | 176 |
+| 105 | 3 | 613 | 17.9 | 21.9 | 26.5 | 26.6 | 16.1 | 173 |
+| 105 | 4 | 608 | 17.7 | 21.7 | 26.4 | 26.4 | 16.6 | 173 |
+| 105 | 5 | 779 | 22.8 | 28.0 | 34.0 | 34.0 | 16.1 | 177 |
+| 105 | 6 | 742 | 21.7 | 26.7 | 32.4 | 32.4 | 16.2 | 176 |
+| 105 | 7 | -388 | 11.3 | 13.9 | 16.8 | 16.8 | 16.0 | 168 |
+| 105 | 8 | -463 | 13.5 | 16.6 | 20.0 | 20.1 | 15.9 | 170 |
+
+The ripple starts at (Vos1/beta) tanh(omega_c T/4) when settle is released, because the loop takes back part of the first stage's offset within each half period and xp - xn holds that part as charge. The pseudo-resistors bleed that charge, and the ripple approaches gm1 Vos1 T/(4 Cm) with the time constant R C/(1 - g), where g = 1 - tanh(a)/a and a = omega_c T/4. Both ends scale with Vos1 (about 31 and 52 mV for each mV of offset at 27 C). The approach takes 16 ms at 105 C and 31 ms at -40 C. The steady ripple is 1.68 times the ripple at release at 27 C, against 1.86 in the transistor bleed record above (tt, -40 C, sample 5 of the offset bench). The worst steady ripple of the 24 runs is 46.7 mV (-40 C, seed 6), and with +10 mV at the bridge each output then sits within 183 mV of vdd/2, inside the range of 0.25 V. At 105 C every sample's steady ripple lies between 16.8 and 34.0 mV. Offsets of these block seeds lie between 384 and 779 uV, so the 24 runs do not reach the 3-sigma tail. At 3 sigma of the first stage's offset (about 1.9 mV, 0.63 mV sigma from these seeds) the steady ripple would be about 100 mV and each output would come within 210 mV of vdd/2.
+
+Run: `make model-records` (`python3 scripts/model_records.py --folder /tmp/towchop_rec/model --jobs 4`, 20 s on 4 cores), extracted core.
+
 ## Not run
 
-The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take, and the model's long record of the ripple's approach over the eight samples at 105 C is not built yet. No hold and exit from hold has been run, because it needs chop_ctrl.
+The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. No hold and exit from hold has been run, because it needs chop_ctrl.
