@@ -48,7 +48,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's wall and CPU time, its children's included, goes to the log.
-signoff: setup layout
+signoff: setup layout logic-netlist
 	@mkdir -p build
 	@set -o pipefail; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
@@ -57,7 +57,7 @@ signoff: setup layout
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: cells layout rules pytest signoff
+test: cells layout rules logic-netlist pytest signoff
 
 clean:
 	rm -rf build
@@ -111,3 +111,37 @@ r5:
 
 stress:
 	$(PYTHON) scripts/stress.py --folder $(REC)/stress_ff_hot
+
+# chop_ctrl's netlist of the kit's standard cells, for the benches that run it
+.PHONY: logic-netlist r4 r4-nominal r4-sample
+logic-netlist: build/logic/chop_ctrl.spice
+
+build/logic/chop_ctrl.v: rtl/chop_ctrl.sv flow/chop_ctrl/netlist.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c flow/chop_ctrl/netlist.tcl
+
+build/logic/chop_ctrl.spice: build/logic/chop_ctrl.v scripts/verilog_spice.py setup
+	$(PYTHON) scripts/verilog_spice.py build/logic/chop_ctrl.v --out $@
+
+# the model's long records: 0.1 to 10 Hz noise, full linearity, ripple approach over 8 samples at three temperatures
+model-records: extract
+	$(PYTHON) scripts/model_records.py --folder $(REC)/model --jobs $(JOBS)
+
+# datasheet plots: full scale and the model bench at tt, and the 24-sample spread of make spreads
+plots: extract
+	signoff sim signoff/towchop.toml fullscale model --corner tt --out $(REC)/plots
+	$(PYTHON) scripts/plot_datasheet.py --fullscale $(REC)/plots/spec/fullscale/tt --model $(REC)/plots/spec/model/tt \
+		--offset $(REC)/offset24/spec/offset --source "make plots, tt, extracted core, commit $$(git rev-parse --short HEAD)" \
+		--offset-source "make spreads, tt, 27 C, 24 samples, extracted core" --out doc
+
+# R4: hold for 1 ms and exit through chop_ctrl at ff_hot, with the 10 Mohm bleed, without
+# mismatch and on one sample (run `signoff sim signoff/towchop.toml startup --corner ff_hot` first)
+R4_DECK ?= build/signoff/towchop.sim.startup/spec/startup/ff_hot
+R4_SEED ?= 1
+r4: r4-nominal r4-sample
+
+r4-nominal:
+	$(PYTHON) scripts/r4_hold.py $(R4_DECK) --folder $(REC)/r4
+
+r4-sample:
+	$(PYTHON) scripts/r4_hold.py $(R4_DECK) --seed $(R4_SEED) --folder $(REC)/r4_seed$(R4_SEED)

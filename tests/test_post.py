@@ -167,27 +167,36 @@ def test_supply_known_answer(tmp_path):
     assert post.supply(tmp_path)["idd_ua"] == pytest.approx(125.0, rel=1e-3)
 
 
-def test_startup_known_answer(tmp_path):
-    t = time_grid(periods=20)
-    tau = 30e-6
+def startup_record(t, tau=30e-6, release=2.25 * PERIOD, ready_at=6.25 * PERIOD):
+    """Supply ramp, an output settling with tau, and chop_ctrl's settle and ready at 1.2 V."""
     vdd = np.minimum(t / 10e-6, 1.0) * VDD
     out = 0.16 * (1 - np.exp(-t / tau))
-    columns = {
+    return {
         "time": t,
         "v(vdd)": vdd,
         "v(clk)": clock(t),
+        "v(settle)": np.where(t < release, np.minimum(t / 10e-6, 1.0) * 1.2, 0.0),
+        "v(ready)": np.where(t < ready_at, 0.0, 1.2),
         "v(outp)": VDD / 2 + out / 2,
         "v(outn)": VDD / 2 - out / 2,
         "v(xdut.xp)": 1.12 + 0 * t,
         "v(xdut.xn)": 1.12 + 0 * t,
         "v(xdut.vcmi)": 1.1 + 0 * t,
     }
-    write(tmp_path / "startup.txt", columns)
+
+
+def test_startup_known_answer(tmp_path):
+    t = time_grid(periods=20)
+    tau = 30e-6
+    write(tmp_path / "startup.txt", startup_record(t, tau))
     figures = post.startup(tmp_path)
     # a whole-period average lies within 1% once the period starts after about tau ln(100)
     settled = tau * np.log(100)
     assert settled < figures["t_start_us"] * 1e-6 <= settled + 2 * PERIOD
     assert figures["xcm_dev_mv"] == pytest.approx(20.0, rel=1e-3)
+    # counted from where vdd first passes 1 %
+    ramp = t[np.argmax(t / 10e-6 > 0.01)]
+    assert figures["ready_us"] == pytest.approx((6.25 * PERIOD - ramp) * 1e6, abs=0.1)
     # the record ends on the falling edge at 20 periods, which is not seen, so
     # the last ten whole periods end at 10 to 19 periods
     rises = np.array([(k + 0.5) * PERIOD for k in range(9, 19)])
@@ -195,6 +204,46 @@ def test_startup_known_answer(tmp_path):
     guard = 50e-9
     expected = np.abs(0.16 * (np.exp(-(falls - guard) / tau) - np.exp(-(rises - guard) / tau))).max()
     assert figures["phase_diff_mv"] == pytest.approx(expected * 1e3, rel=2e-2)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"release": 10.25 * PERIOD}, "after settle's release"),
+        ({"ready_at": 30 * PERIOD}, "ready is low"),
+    ],
+)
+def test_startup_sequence_fails(tmp_path, change, message):
+    t = time_grid(periods=20)
+    write(tmp_path / "startup.txt", startup_record(t, **change))
+    with pytest.raises(ValueError, match=message):
+        post.startup(tmp_path)
+
+
+def test_startup_ten_periods_after_release(tmp_path):
+    t = time_grid(periods=20)
+    write(tmp_path / "startup.txt", startup_record(t))
+    early = post.startup(tmp_path)
+    write(tmp_path / "startup.txt", startup_record(t, release=9.25 * PERIOD))
+    assert post.startup(tmp_path) == early
+
+
+def test_startup_without_ready_fails(tmp_path):
+    t = time_grid(periods=20)
+    columns = startup_record(t)
+    del columns["v(ready)"]
+    write(tmp_path / "startup.txt", columns)
+    with pytest.raises(ValueError, match="v\\(ready\\)"):
+        post.startup(tmp_path)
+
+
+def test_startup_ready_glitch_fails(tmp_path):
+    t = time_grid(periods=20)
+    columns = startup_record(t)
+    columns["v(ready)"] = np.where((t > 3 * PERIOD) & (t < 3.1 * PERIOD), 1.2, columns["v(ready)"])
+    write(tmp_path / "startup.txt", columns)
+    with pytest.raises(ValueError, match="exactly once"):
+        post.startup(tmp_path)
 
 
 @pytest.mark.parametrize("bench", ["gain", "offset", "supply", "startup"])

@@ -169,12 +169,25 @@ def supply(folder):
 def startup(folder):
     data = measure.read_wrdata(
         Path(folder) / "startup.txt",
-        ["v(vdd)", "v(clk)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.vcmi)"],
+        ["v(vdd)", "v(clk)", "v(settle)", "v(ready)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.vcmi)"],
     )
     t = data["time"]
     vdd = data["v(vdd)"]
     ramp_start = t[np.argmax(vdd > 0.01 * vdd.max())]
     edges = falling_edges(data)
+
+    # chop_ctrl's settle release and ready, at the clock's vddd threshold
+    logic = 0.5 * (data["v(clk)"].max() + data["v(clk)"].min())
+    release = measure.clock_edges(t, data["v(settle)"], logic, "falling")[-1]
+    if np.count_nonzero(edges > release) < PERIODS:
+        raise ValueError(f"fewer than {PERIODS} periods after settle's release at {release * 1e6:.1f} us")
+    ready = data["v(ready)"] >= logic
+    if not ready[-1]:
+        raise ValueError("ready is low at the end of the record")
+    if np.count_nonzero(ready[1:] != ready[:-1]) != 1:
+        raise ValueError("ready does not rise exactly once")
+    ready_rise = measure.clock_edges(t, data["v(ready)"], logic, "rising")[0]
+
     out = data["v(outp)"] - data["v(outn)"]
     common = 0.5 * (data["v(outp)"] + data["v(outn)"])
     half = corner_vdd() / 2
@@ -202,6 +215,7 @@ def startup(folder):
         "t_start_us": (t_settled - ramp_start) * 1e6,
         "phase_diff_mv": phase_diff * 1e3,
         "xcm_dev_mv": xcm_dev * 1e3,
+        "ready_us": (ready_rise - ramp_start) * 1e6,
     }
 
 
