@@ -80,7 +80,7 @@ CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss
 
 .PHONY: r3 r5 stress clkgen crossings crossings-cells spreads
 
-crossings: setup layout
+crossings: setup layout logic-netlist
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
 	for cell_bench in chop_in:chop_in chop_fb:chop_fb capnet:ratio stage1:gain cmfb:cm_gm; do \
 		cell=$${cell_bench%%:*}; bench=$${cell_bench#*:}; \

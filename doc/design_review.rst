@@ -40,8 +40,12 @@ changed as the fix column says. No limit was eased.
        pseudo-resistors (``make r2``, recorded in doc/recorded_runs.md): on
        the worst sample the ripple grows from 36.9 mV to 68.5 mV as xp - xn
        bleeds from +518 uV to zero, so the fix holds only in part; each
-       output stays within 73 mV of vdd/2. Open in signoff/pending
-       (r2_ripple_growth), and so is the model's long record (r2_model).
+       output stays within 73 mV of vdd/2. The model's long record
+       (``make model-records``) carries the approach over 8 samples at -40,
+       27 and 105 C: the steady ripple is gm1 Vos1 T/(4 Cm), 1.7 times the
+       ripple after settle, up to 46.7 mV, and each output stays within
+       183 mV of vdd/2 at full scale. The datasheet states it. The growth
+       itself stays; the ripple-reduction loop is the next revision's.
    * - R3
      - Stage-1 flicker noise at 50 kHz was budgeted at 5 nV/rtHz, but a small
        pair gives 3 to 4 times that (ff_hot, 28 nV/rtHz in all).
@@ -54,10 +58,13 @@ changed as the fix column says. No limit was eased.
      - Leaving held mode releases charge that drifted while the loop had no DC
        feedback (ff_hot, 20 ms hold, 0.8 V square wave after chopping resumes).
      - medium
-     - every exit from hold is followed by a settle. Held mode is a test
-       state.
-     - the logic that sequences it (chop_ctrl) and the 20 ms run are not built
-       yet (listed).
+     - every exit from hold is followed by a settle (chop_ctrl). Held mode is
+       a test state.
+     - logic bench: hold entry and exit with the 8-period re-settle.
+       ``make r4`` at ff_hot with the 10 Mohm bleed: 1 ms (ten bleed time
+       constants) held through chop_ctrl's netlist, then its re-settle; the
+       phase-end outputs agree within 1.14 mV without mismatch (recorded in
+       doc/recorded_runs.md).
    * - R5
      - The vcmi window of the plan let the stage-1 tail fall into triode at
        ss_cold (vcmi 1.85 V, 3.0 V).

@@ -237,6 +237,23 @@ The gain holds with the ripple on top: averaged over whole periods it moves by 0
 
 Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core.
 
+## Hold and exit through chop_ctrl at ff_hot
+
+`make r4` (scripts/r4_hold.py) takes signoff's own ff_hot deck and netlist of the start-up bench, in which chop_ctrl's synthesised netlist of the kit's standard cells drives chop_en and settle, parks the pseudo-resistors and adds the 10 Mohm bleed of `make r2`, so that 1 ms of hold stands for about ten bleed time constants. The bridge is at +5 mV. hold rises at 495 us, chop_ctrl stops the choppers at 560 us and starts them again with settle at 1560 us, and releases settle at 1720 us. The phase ends are compared over the start-up bench's window after each release (the ten periods that end twelve periods after it). The mismatch run is the same deck with the corner libraries' mismatch sections and seed 1.
+
+| figure | no mismatch | seed 1 |
+|---|---|---|
+| after the start-up release (280 to 480 us): phase ends apart (mV) | 9.29 | 20.2 |
+| ripple (mV peak) | 1.89 | 6.70 |
+| held output at 580 us (mV) | 159.8 | 153.8 |
+| drift of the held output over the hold (mV) | -0.05 | -63.3 |
+| after the re-settle release (1760 to 1960 us): phase ends apart (mV) | 1.14 | 12.4 |
+| ripple (mV peak) | 0.23 | 5.11 |
+
+Without mismatch the outputs at the two phase ends agree within 1.14 mV after the hold, inside R1's 1.6 mV, so the charge that moved during the hold is gone. The 9.29 mV after the first release belongs to the bleed copy alone, whose 10 Mohm pull xp and xn during the window (the start-up bench gives 0.157 mV at ff_hot in CI). With mismatch the held output drifts by 63 mV in 1 ms and the sample then carries its own ripple, which is why its figures are stated and not judged by R1.
+
+Run: `make r4` (after `signoff sim signoff/towchop.toml startup --corner ff_hot`), extracted core, 4949 s of CPU for both runs. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
+
 ## The model's long records
 
 `make model-records` runs the model's block decks (benches/model/) on the extracted core and computes, from their parameters, what no transistor run reaches: the in-band noise of each source, the transfer from -10 to +10 mV, and the ripple's approach to its steady state over seconds. The first part runs at tt, ss_cold and ff_hot without mismatch. The second runs at tt and 3.3 V, at -40, 27 and 105 C, with the block decks' mismatch seeds 1 to 8. The kit draws mismatch in the order in which a netlist is expanded, so seed k of a block deck is not the same die as sample k of the whole-circuit offset bench. Each sample's parameters come from its own block runs.
@@ -282,4 +299,4 @@ Run: `make model-records` (`python3 scripts/model_records.py --folder /tmp/towch
 
 ## Not run
 
-The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. No hold and exit from hold has been run, because it needs chop_ctrl.
+The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. The hold and exit ran at ff_hot only.
