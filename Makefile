@@ -127,12 +127,13 @@ build/logic/chop_ctrl.spice: build/logic/chop_ctrl.v scripts/verilog_spice.py se
 model-records: extract
 	$(PYTHON) scripts/model_records.py --folder $(REC)/model --jobs $(JOBS)
 
-# datasheet plots: full scale and the model bench at tt, and the 24-sample spread of make spreads
-plots: extract
-	signoff sim signoff/towchop.toml fullscale model --corner tt --out $(REC)/plots
-	$(PYTHON) scripts/plot_datasheet.py --fullscale $(REC)/plots/spec/fullscale/tt --model $(REC)/plots/spec/model/tt \
-		--offset $(REC)/offset24/spec/offset --source "make plots, tt, extracted core, commit $$(git rev-parse --short HEAD)" \
-		--offset-source "make spreads, tt, 27 C, 24 samples, extracted core" --out doc
+# datasheet plots from the spec folder of a whole `signoff run` (the CI run's, or this tree's after make test)
+PLOT_RUN ?= build/signoff/towchop/spec
+PLOT_SOURCE ?= signoff run of commit $(shell git rev-parse --short HEAD)
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py --fullscale $(PLOT_RUN)/fullscale/tt --model $(PLOT_RUN)/model/tt \
+		--offset $(PLOT_RUN)/offset --source "$(PLOT_SOURCE), tt, extracted core" \
+		--offset-source "$(PLOT_SOURCE), tt, 3.3 V, 8 samples at each temperature, extracted core" --out doc
 
 # R4: hold for 1 ms and exit through chop_ctrl at ff_hot, with the 10 Mohm bleed, without
 # mismatch and on one sample (run `signoff sim signoff/towchop.toml startup --corner ff_hot` first)

@@ -79,20 +79,30 @@ def noise(folder, png, source, temp_c):
 
 def spread(folder, png, source):
     os.environ.setdefault("SIGNOFF_VDD", "3.3")
-    runs = sorted(Path(folder).glob("*sample_*"), key=lambda path: int(re.search(r"sample_(\d+)", path.name).group(1)))
+    runs = []
+    for run in Path(folder).glob("*sample_*"):
+        temp = re.search(r"temp_(-?[\d.]+)", run.name)
+        sample = re.search(r"sample_(\d+)", run.name)
+        runs.append((float(temp.group(1)) if temp else 27.0, int(sample.group(1)), run))
     if not runs:
         raise ValueError(f"{folder} holds no sample runs")
-    figures = [post.offset(run) for run in runs]
-    samples = [int(re.search(r"sample_(\d+)", run.name).group(1)) for run in runs]
+    runs.sort()
+    temps = sorted({temp for temp, _, _ in runs})
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.0), dpi=100)
-    left.bar(samples, [f["vos_uv"] for f in figures], color="C0")
+    width = 0.8 / len(temps)
+    for k, temp in enumerate(temps):
+        chosen = [(sample, post.offset(run)) for t, sample, run in runs if t == temp]
+        x = np.array([sample for sample, _ in chosen]) + (k - (len(temps) - 1) / 2) * width
+        label = f"{temp:g} C"
+        left.bar(x, [f["vos_uv"] for _, f in chosen], width, color=f"C{k}", label=label)
+        right.bar(x, [f["ripple_mv"] for _, f in chosen], width, color=f"C{k}", label=f"ripple, {label}")
+        right.plot(x, [f["phase_diff_mv"] for _, f in chosen], "k.", ms=3)
     left.axhline(100, color="k", lw=0.6, ls=":")
     left.set_yscale("log")
     left.set_xlabel("mismatch sample")
     left.set_ylabel("residual offset (uV), limit 100")
-    right.bar(samples, [f["ripple_mv"] for f in figures], color="C1", label="ripple, peak")
-    right.plot(samples, [f["phase_diff_mv"] for f in figures], "k.", label="phase ends apart")
-    right.set_xlabel("mismatch sample")
+    left.legend(fontsize=7)
+    right.set_xlabel("mismatch sample, dots: phase ends apart")
     right.set_ylabel("mV")
     right.legend(fontsize=7)
     fig.text(0.01, 0.01, source, fontsize=7, color="gray")

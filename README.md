@@ -16,7 +16,7 @@ towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier 
 
 Every block is a hand-written SPICE subcircuit in cells/ (capnet.spice is typed out by scripts/capnet.py). The top level, cells/towchop.spice, only connects them. Each cell's header gives its supply, its current and the levels of the nodes it shares.
 
-The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.2 to 1.4 Gohm over the corners, a time constant of 10.4 to 11.1 ms with the 7.6 to 9.3 pF of capnet on each summing node (block bench on the extracted capnet, doc/recorded_runs.md). The MIM capacitors of the netlists add up to about 54,300 um2, of which 39,200 are the Miller capacitors, and capnet's ring of dummy units adds 6,300.
+The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.2 to 1.4 Gohm over the corners, a time constant of 11.7 to 12.6 ms with capnet's 7.6 to 9.3 pF and the pair's gates on each summing node (the model bench of the CI run below, extracted capnet). The MIM capacitors of the netlists add up to about 54,300 um2, of which 39,200 are the Miller capacitors, and capnet's ring of dummy units adds 6,300.
 
 ## Ports
 
@@ -39,7 +39,7 @@ One short script, layout/core.py, draws the core from the kit's own device gener
 
 ![Drawn core](doc/core_layout.png)
 
-Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit b6b0e16 (extracted layout).
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit dca43ef (extracted layout).
 
 | cell | area (um2) | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -53,9 +53,27 @@ chop_in's configuration also runs slow devices at 3.0 V and 105 C, where its swi
 
 scripts/rules.py measures two of the kit's rules on every drawn cell as well: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines (the .e and .f rules and TM2.bR). `make rules` runs it, and `make test` with it. It found capnet's Metal5 plates 0.3 um apart, where 0.6 um is asked, while signoff's DRC had passed them. The array was widened, and the item stands in signoff/pending with a reason that starts with 'tool:'.
 
+## Model
+
+towchop/model.py computes gain error, residual offset, ripple and noise from the equations of each effect, one function each, with its parameters from block simulations at the same corner (benches/model/): gm1, the pair's gate capacitance, the first stage's DC gain, offset and input-referred noise spectrum from a stage1 deck, Cin, Cfb, the summing node's parasitic and the pseudo-resistance from capnet, the on-resistance from chop_in, and Cm and the second stage's gain from stage2. The drawn cells run from their extraction. The model folds the first stage's noise at the odd harmonics of 50 kHz into the band with the weights 8/(pi^2 n^2), which gives the chopped amplifier's flat in-band density. In CI it is the command bench `model`, which also runs the transistors' held noise estimate itself and prints the two densities' difference in dB (the row model_noise) and the 0.1 to 10 Hz noise (the stretch row noise_lf). `make model-records` carries the records that no transistor run reaches (doc/recorded_runs.md): the noise of each source, the transfer from -10 to +10 mV, and the ripple's approach to its steady state over 8 mismatch samples at -40, 27 and 105 C.
+
+## chop_ctrl
+
+rtl/chop_ctrl.sv sequences the amplifier on vddd. It synchronises en and hold to clk, holds settle high for 8 clock periods after en rises and after every exit from hold, raises ready 8 periods after settle falls, and holds chop_en low while hold is high. chop_en, settle and ready are registered on the falling edge of clk, so settle is always released at the start of a phase 1.
+
+| state | chop_en | settle | ready |
+|---|---|---|---|
+| reset, or en low | 0 | 1 | 0 |
+| settling, 8 periods | 1 | 1 | 0 |
+| waiting, 8 periods | 1 | 0 | 0 |
+| running | 1 | 0 | 1 |
+| held (hold high) | 0 | 0 | 0 |
+
+benches/logic/ holds a self-checking Icarus testbench around a cycle model of this sequence (hold entry and exit, en falling in every state, inputs changing at seven phases of the clock) and a reset test that counts every unknown output. towchop/logic.py runs both, and towchop/flow.py takes chop_ctrl through the kit's stock OpenROAD flow (flow/chop_ctrl/) to a routed block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The SDC constrains clk at its real 20 us period. For the whole-circuit start-up bench, flow/chop_ctrl/netlist.tcl maps the RTL onto the kit's standard cells with Yosys (41 cells, 15 registers) and scripts/verilog_spice.py types that netlist out as a SPICE subcircuit of the kit's transistor-level cells (build/logic/chop_ctrl.spice, generated by `make logic-netlist`), which then drives chop_en and settle directly at every corner.
+
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit b6b0e16 (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid and clkgen from their schematics, which is why signoff marks every row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset row takes eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C.
+Every figure below comes from the `.ci/run` on a clean clone of commit dca43ef (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with 18 of 18 spec items and the three planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid and clkgen from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset row takes eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. doc/datasheet.md gives the same figures for the integrator.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -65,12 +83,19 @@ Every figure below comes from the `.ci/run` on a clean clone of commit b6b0e16 (
 | pm_dm, differential loop held | at least 55 deg | 89.4 | 90.1 | 88.7 |
 | pm_cm, common-mode loop held | at least 45 deg | 86.4 | 87.9 | 84.9 |
 | supply_current | at most 140 uA | 115.9 | | |
+| model_noise, model against the transistor estimate | at most 1.5 dB | 0.38 | 0.37 | 0.40 |
+| noise_lf, 0.1 to 10 Hz from the model (stretch) | at most 0.15 uVrms | 0.053 | | |
+| ripple without mismatch (stretch) | at most 30 mV | 0.038 | | |
 | fullscale, +10 and -10 mV | at most 3 % | 0.107 | | |
 | output_cm | at most 100 mV | 0.62 | 0.77 | 2.27 |
-| startup | at most 500 us | 199.9 | 199.9 | 199.9 |
-| ripple without mismatch (stretch) | at most 30 mV | 0.038 | | |
-| settle_phase, phase-end outputs after release (own row) | at most 1.6 mV | 0.141 | 0.125 | 0.155 |
-| input_cm, summing nodes against vcmi after release (own row) | at most 50 mV | 0.62 | 0.49 | 0.75 |
+| startup, with chop_ctrl's standard cells | at most 500 us | 279.9 | 279.9 | 279.9 |
+| logic_bench, testbench failures | 0 | 0 | | |
+| logic_reset, unknown outputs after reset | 0 | 0 | | |
+| flow_violations | 0 | 0 | | |
+| flow_setup_slack, worst of slow and fast | at least 0 ns | 3.92 | | |
+| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.116 | | |
+| settle_phase, phase-end outputs after release (own row) | at most 1.6 mV | 0.142 | 0.125 | 0.157 |
+| input_cm, summing nodes against vcmi after release (own row) | at most 50 mV | 0.62 | 0.50 | 0.75 |
 | held_output, held differential output (own row) | at most 10 mV | 0.006 | under 0.001 | under 0.001 |
 
 The same run prints figures that no row judges:
@@ -81,12 +106,18 @@ The same run prints figures that no row judges:
 | settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 7.69 | 7.69 | 7.69 |
 | differential loop crossover, choppers held (kHz) | 47.2 | 49.8 | 44.5 |
 | common-mode loop crossover (kHz) | 106 | 109 | 104 |
+| chop_ctrl's ready after the supply ramp (us) | 399.9 | 399.9 | 399.9 |
+| model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
+| model: differential loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
+| model: gain against the bridge (V/V) | 31.859 | 31.847 | 31.870 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. The start-up time is mostly the eight periods that settle is held after the supply ramp. The planted circuit fault (stage2's output sources drawn at twice their width) fails the supply row, and the planted layout fault (capnet without one feedback via) fails capnet's LVS, in the same run. The run took 18 minutes on 8 cores and about 100 core-minutes, towchop's configuration 926 s of wall time and 97 core-minutes of it.
+The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 8 periods later. The model's crossover lies within 4 % of the stability bench's, and its gain 0.1 % above the gain bench's, since it leaves out the kick of each chopper edge. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 2.26 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes over about 11 ms the ripple grows further: on the worst of 24 samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, it reaches 83.8 mV and each output stays within 212 mV of vdd/2, so the output range of vdd/2 plus or minus 0.25 V holds at full scale with 38 mV to spare (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
+Four planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot (26.9 nV/rtHz, and the model's pseudo-resistor time constant drops from 12 to 0.19 ms), hold taken from the first synchroniser register fails the logic bench, and capnet without one feedback via fails capnet's LVS. The run took 35 minutes on 8 cores and about 137 core-minutes, of which towchop's configuration took 1931 s of wall time and 134 core-minutes; the start-up bench with chop_ctrl's 614 standard-cell transistors takes about 46 of them.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V and the ripple through the bleed. Every open item stands in signoff/pending: the model and its rows, chop_ctrl with its logic and flow rows, the model and logic faults, the hold-and-exit run, the ripple's long record and its growth, the datasheet, and one 'tool:' row for the wide-metal rule.
+With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 2.26 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes the ripple grows to gm1 Vos1 T/(4 Cm), 1.7 times its value after settle, over 16 to 31 ms. The model's record over 8 samples at -40, 27 and 105 C gives a steady ripple of up to 46.7 mV, with each output within 183 mV of vdd/2 at full scale, and about 100 mV at 3 sigma of the first stage's offset (`make model-records`). On the worst of 24 transistor samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, the ripple reaches 83.8 mV and each output stays within 212 mV of vdd/2 (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
+
+doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, and the model's long records. signoff/pending holds one open item, a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in.
 
 ![Differential output at tt](doc/output_tt.png)
 
@@ -104,11 +135,11 @@ The tests (the layout and its own rule check, the project's pytest suite, then `
 
 Both install the Python packages they use into a virtual environment under build/venv the first time (`make setup`). CI runs `.ci/run`, which installs what the project uses from Debian's packages and then runs `make test`.
 
-Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make clkgen`, `make r3`, `make r5` and `make stress`.
+Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make r4` (hold and exit through chop_ctrl), `make model-records` (the model's long records), `make clkgen`, `make r3`, `make r5` and `make stress`. `make plots` writes the datasheet's plots from the spec folder of a whole `signoff run`.
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout (for the kit's device generators), Python 3 with numpy, matplotlib, pytest, gdstk and the klayout module (installed by `make setup`), and `signoff`, the sign-off command that judges the benches, DRC, LVS and extraction against signoff/towchop.limits.toml and the configurations in signoff/. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout (for the kit's device generators), Icarus Verilog (iverilog and vvp), Yosys with its built-in read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, matplotlib, pytest, gdstk and the klayout module (installed by `make setup`), and `signoff`, the sign-off command that judges the benches, DRC, LVS and extraction against signoff/towchop.limits.toml and the configurations in signoff/. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Layout of the repository
 
@@ -116,11 +147,13 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 |---|---|
 | cells/ | one subcircuit a file |
 | layout/ | core.py, the drawing of the core |
-| benches/ | ngspice decks that signoff runs, the drawn cells' own benches in benches/cells/, block benches in benches/blocks/ |
-| towchop/ | kit headers, sizing tables, measurement code, bench post-processing, demo |
+| rtl/ | chop_ctrl.sv |
+| flow/ | chop_ctrl's flow configuration, SDC and timing script, and its Yosys netlist script |
+| benches/ | ngspice decks that signoff runs, the drawn cells' own benches in benches/cells/, block benches in benches/blocks/, the model's block decks in benches/model/, chop_ctrl's testbenches in benches/logic/ |
+| towchop/ | kit headers, sizing tables, measurement code, bench post-processing, the model, the logic and flow runners, demo |
 | tables/ | gm/ID and switch tables, written by `make tables` |
 | scripts/ | netlist generator, rule check, layout plot, recorded-run scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | configurations for the crossings and spreads outside CI |
-| doc/ | design review, failure notes, recorded runs, plots |
+| doc/ | datasheet, design review, failure notes, recorded runs, plots |
 | tests/ | pytest suite; tests/cases/ holds inputs the project writes itself, tests/faults/ the planted faults |

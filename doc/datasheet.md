@@ -1,0 +1,176 @@
+# towchop datasheet
+
+towchop amplifies the differential output of a resistive bridge by 32 with at most 25 nV/rtHz of input noise and well under 100 uV of residual offset, without trim. It is a chopper-stabilised, capacitively coupled instrumentation amplifier on IHP SG13G2 thick-oxide devices, for a bridge of four 5 kohm arms fed from the same 3.0 to 3.6 V supply. The input chopper turns the bridge's imbalance into a 50 kHz square wave ahead of 8 pF input capacitors, the first stage amplifies it, and a chopper inside the amplifier demodulates it, so the first stage's offset and 1/f noise leave the band. The gain is the ratio of 32 capacitor units to one.
+
+A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it resets the capacitors after enable and after every hold, and tells the system when the output is valid.
+
+Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid and clkgen are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised netlist as the kit's standard cells. "CI" means the `.ci/run` on a clean clone of commit dca43ef.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| analog supply vdd | 3.0 | 3.3 | 3.6 | V |
+| digital supply vddd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| bias current into ibias | | 5 | | uA |
+| clock frequency | | 50 | | kHz |
+| clock duty cycle | | 50 | | % |
+| bridge arms | | 5 | | kohm |
+| load on each output | | 2 | | pF |
+
+The corners of every row are tt (3.3 V, 27 C), ss_cold (slow devices and passives, 3.0 V, -40 C) and ff_hot (fast, 3.6 V, 105 C).
+
+## Ports
+
+towchop:
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | digital supply, low side of the level shifters |
+| ibias | input | about 0.88 V | 5 uA sunk into a diode-connected NMOS |
+| clk | input | vddd | chopper clock, phase 1 while low |
+| chop_en | input | vddd | from chop_ctrl: 1 chops, 0 holds every chopper in phase 1 |
+| settle | input | vddd | from chop_ctrl: 1 resets every capacitor's charge |
+| inp, inn | input | near vdd/2 | bridge outputs |
+| outp, outn | output | vdd/2 plus or minus 0.25 V | to the sampling capacitors |
+
+chop_ctrl:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the same 50 kHz clock |
+| rst_n | input | asynchronous reset, active low; release it while en is low |
+| en | input | enable, asynchronous to clk |
+| hold | input | held mode (test state), asynchronous to clk |
+| chop_en, settle | output | to towchop, changed on the falling edge of clk only |
+| ready | output | the output is valid |
+
+## Performance
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 | transistors, extracted core |
+| input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 | transistors, extracted core |
+| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 |  |  | transistors, extracted core, mismatch |
+| phase margin, differential loop, held | at least 55 deg | 89.4 | 90.1 | 88.7 | transistors, extracted core |
+| phase margin, common-mode loop, held | at least 45 deg | 86.4 | 87.9 | 84.9 | transistors, extracted core |
+| supply current, bridge excluded | at most 140 uA | 115.9 |  |  | transistors, extracted core |
+| model noise density against the transistors | at most 1.5 dB | 0.38 | 0.37 | 0.40 | model and transistors |
+| input noise 0.1 to 10 Hz (stretch) | at most 0.15 uVrms | 0.053 | 0.045 | 0.063 | model |
+| output ripple without mismatch (stretch) | at most 30 mV | 0.038 |  |  | transistors, extracted core |
+| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.107 |  |  | transistors, extracted core |
+| output common mode against vdd/2 | at most 100 mV | 0.62 | 0.77 | 2.27 | transistors, extracted core |
+| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors, extracted core, chop_ctrl's standard cells |
+| phase-end outputs after settle's release | at most 1.6 mV | 0.142 | 0.125 | 0.157 | transistors, extracted core, chop_ctrl's standard cells |
+| summing nodes' common mode against vcmi after release | at most 50 mV | 0.62 | 0.50 | 0.75 | transistors, extracted core, chop_ctrl's standard cells |
+| held differential output | at most 10 mV | 0.006 | under 0.001 | under 0.001 | transistors, extracted core |
+| chop_ctrl testbench failures | 0 | 0 |  |  | RTL, Icarus |
+| chop_ctrl unknown outputs after reset | 0 | 0 |  |  | RTL, Icarus |
+| chop_ctrl routing and timing violations | 0 | 0 |  |  | routed block, slow and fast corners |
+| chop_ctrl setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 3.92 |  |  | routed block |
+| chop_ctrl hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.116 |  |  | routed block |
+
+Rows with one figure are taken at tt only, as the specification asks. The three rows above chop_ctrl's are the project's own, which R1, D1 and R7 of the design review added. The same CI run prints these figures too:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain against the bridge's open-circuit imbalance (V/V) | 31.822 | 31.805 | 31.842 |
+| settling after each chopper edge to 0.1 %, no mismatch (us) | 7.69 | 7.69 | 7.69 |
+| differential loop crossover, held (kHz) | 47.2 | 49.8 | 44.5 |
+| common-mode loop crossover (kHz) | 106 | 109 | 104 |
+| ready after the supply ramp (us) | 399.9 | 399.9 | 399.9 |
+| model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
+| model: loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
+| model: pseudo-resistor time constant (ms) | 12.4 | 12.6 | 11.7 |
+
+The offset row takes eight fixed-seed mismatch samples at typical process and 3.3 V, at -40, 27 and 105 C, and averages ten whole chopper periods. The noise row is an estimate from .noise with the choppers held, read at 50 kHz, because ngspice has no periodic noise analysis. The held rows run without mismatch, where the held operating point is symmetric. The model's figures come from its own block simulations at the same corner (the model bench of the CI run).
+
+## Gain and input impedance
+
+The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, 31.99 on the extracted array at every corner. The amplifier's gain at its pins is 31.96 (CI, tt). The input capacitors are switched at 50 kHz, so each input presents about 1/(4 f Cin), 620 kohm a side, to the bridge. With the bridge's 2.5 kohm outputs this takes 0.4 % off the gain, and the gain against the bridge's open-circuit imbalance is 31.82 V/V at tt, 31.81 at ss_cold and 31.84 at ff_hot (CI, extracted core). Include this in the system's gain budget, or calibrate the whole channel.
+
+## Output
+
+At full scale (plus and minus 10 mV at the bridge) the differential output is plus and minus 320 mV, each output moving 160 mV from vdd/2. The output common mode lies within 2.3 mV of vdd/2 without mismatch (CI) and within 15 mV over the 24 mismatched offset runs of CI. The output range is vdd/2 plus or minus 0.25 V on each output, which leaves room for the ripple below.
+
+![Output at plus and minus full scale](fullscale_tt.png)
+
+The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge. The output settles within 0.1 % of its phase-end value 7.7 us after each edge (gain bench, CI, every corner). A sampler must average whole chopper periods, or take one sample in the last 2 us of each half period and average the two, because with mismatch the two half periods differ (next section).
+
+## Ripple with mismatch
+
+Without mismatch the output ripple at 50 kHz is 0.038 mV peak (CI, tt). With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, with exponential edges, whose mean is zero. Over the 24 mismatched offset runs of CI (tt, 3.3 V, -40, 27 and 105 C) its peak reaches 52.7 mV, and the outputs at the ends of the two phases differ by up to 104.7 mV, while the residual offset averaged over whole periods stays at 2.26 uV or less.
+
+![Offset and ripple over 24 mismatch samples](offset_spread.png)
+
+The ripple grows after start-up. The loop takes back part of the first stage's offset within each half period and holds it as charge on the summing nodes, and the pseudo-resistors bleed that charge away. The ripple then settles at gm1 Vos1 T/(4 Cm), about 52 mV for each mV of first-stage offset, instead of the 31 mV a fresh start shows. The approach takes 16 ms at 105 C to 31 ms at -40 C (model, `make model-records`).
+
+| ripple, peak differential | value | source |
+|---|---|---|
+| for each mV of first-stage offset, after settle | 31.1 mV (tt), 31.5 (ss_cold), 30.7 (ff_hot) | model, CI |
+| for each mV of first-stage offset, steady | 52.4 mV (tt), 55.1 (ss_cold), 49.7 (ff_hot) | model, CI |
+| steady, over 8 block samples at -40 / 27 / 105 C | 23.9 to 46.7 / 20.1 to 39.4 / 16.8 to 34.0 mV | model, `make model-records` |
+| steady, at 3 sigma of the first-stage offset (1.9 mV) | about 100 mV | model |
+| worst of 24 samples at 27 C, +10 mV, after a fast bleed at ss_cold | 83.8 mV, each output within 212 mV of vdd/2 | extracted core, `make e1` |
+
+At 3 sigma each output comes within about 210 mV of vdd/2 at full scale, inside the stated range. The ripple-reduction loop that removes the ripple belongs to the next revision. Until then the system must average whole chopper periods.
+
+## Noise
+
+![Input noise density](noise_tt.png)
+
+The input noise includes the bridge's own 9.1 nV/rtHz at 27 C. The transistor estimate is .noise with the choppers held, read at 50 kHz (CI). The model folds the first stage's noise at the odd harmonics of 50 kHz into the band with the weights 8/(pi^2 n^2), which gives a flat in-band density within 0.4 dB of the transistor estimate at every corner. The 0.1 to 10 Hz noise is that density over 9.9 Hz.
+
+| source at the input (model, `make model-records`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bridge (nV/rtHz) | 9.10 | 8.02 | 10.22 |
+| chop_in on-resistance | 2.60 | 2.60 | 2.79 |
+| first stage, folded | 13.87 | 11.47 | 16.78 |
+| pseudo-resistors | 1.72 | 1.43 | 2.09 |
+| in band | 16.88 | 14.31 | 19.95 |
+
+## Start-up and chop_ctrl
+
+chop_ctrl passes en and hold through two-register synchronisers. After en rises it holds settle high for 8 clock periods with chopping running, then releases settle on a falling edge of clk, which is the start of a phase 1, and raises ready 8 periods later. While settle is high, chop_in and chop_fb are open, every capacitor's bottom plate and both summing nodes are held at their references, and outp is tied to outn, so every capacitor starts with no differential charge.
+
+| state | en | hold | chop_en | settle | ready |
+|---|---|---|---|---|---|
+| reset or disabled | 0 | x | 0 | 1 | 0 |
+| settling, 8 periods | 1 | 0 | 1 | 1 | 0 |
+| waiting, 8 periods | 1 | 0 | 1 | 0 | 0 |
+| running | 1 | 0 | 1 | 0 | 1 |
+| held | 1 | 1 | 0 | 0 | 0 |
+
+In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. chop_en rises at 80 us, settle falls at 240 us, and ready rises at 400 us. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready adds 8 more periods as margin for the system. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
+
+rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs within four periods.
+
+## Held mode
+
+With hold high every chopper stays in phase 1 and the amplifier is a plain capacitive amplifier with no DC feedback, so its output drifts with the first stage's offset over the pseudo-resistors' time constant (12 ms, model). Held mode is a test state, for the held noise and stability measurements. When hold falls, chop_ctrl settles the capacitors again for 8 periods before chopping resumes, so the charge that drifted during the hold does not appear as a square wave at the output. A hold of 1 ms at ff_hot, with the summing nodes bled through 10 Mohm so that the hold spans ten of their time constants, ends with the phase-end outputs within 1.14 mV of each other after chop_ctrl's re-settle, without mismatch (`make r4`, extracted core). With one mismatch sample the held output drifted by 63 mV during that hold.
+
+## Supply current
+
+The current from vdd, vddd and the bias input together, averaged over whole chopper periods, is 115.9 uA at tt (CI), excluding the bridge.
+
+## Gate stress
+
+The process specification rates the hv gates at 3.3 V, and towchop runs up to 3.6 V. At ff_hot with 3.6 V, 138 of the 224 hv devices see more than 3.3 V across a gate, up to 3.68 V in clkgen (`make stress`, schematic, doc/stress_ff_hot.md). The kit's own I/O cells, built on the same devices, are characterised from 3.0 to 3.6 V. Every device that can see the full supply has at least the rated length.
+
+## Layout
+
+![Drawn core](core_layout.png)
+
+The core is drawn by one script (layout/core.py) from the kit's device generators and is clean in the kit's DRC and LVS (CI). The project's own rule check finds no LU.b or wide-metal spacing error either (scripts/rules.py), which it runs because signoff's DRC passed one wide-metal spacing error that it found earlier. capnet is a common-centroid array of 66 units with a ring of 38 dummies, and stage1's input pair is drawn as ABBA over BAAB.
+
+## Not characterised
+
+- bias, stage2, chop_mid and clkgen are not drawn. Their figures come from schematics with estimated wire loads.
+- The noise is an estimate from .noise with the choppers held. No transient noise run was made.
+- Mismatch was simulated at typical process only, as the offset row asks, and not at the other corners or crossings.
+- The ripple's growth over seconds is carried by the model and by runs with a fast bleed of the summing nodes, not by a transistor run of seconds.
+- Linearity beyond the loop gain (the MIM capacitors' voltage dependence, the charge each chopper edge injects) is not modelled. The full-scale row measures the gain error at plus and minus 10 mV only.
+- Supply rejection, common-mode rejection of the bridge supply, and electromagnetic and substrate coupling were not simulated.
+- Gate stress was run at ff_hot on one input and without mismatch.
