@@ -51,21 +51,21 @@ chop_ctrl:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 | transistors, extracted core |
-| input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 | transistors, extracted core |
-| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 |  |  | transistors, extracted core, mismatch |
-| phase margin, differential loop, held | at least 55 deg | 89.4 | 90.1 | 88.7 | transistors, extracted core |
-| phase margin, common-mode loop, held | at least 45 deg | 86.4 | 87.9 | 84.9 | transistors, extracted core |
-| supply current, bridge excluded | at most 140 uA | 115.9 |  |  | transistors, extracted core |
+| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 | transistors: extracted core, rest schematic |
+| input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 | transistors: extracted core, rest schematic |
+| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 |  |  | transistors: extracted core, rest schematic, mismatch |
+| phase margin, differential loop, held | at least 55 deg | 89.4 | 90.1 | 88.7 | transistors: extracted core, rest schematic |
+| phase margin, common-mode loop, held | at least 45 deg | 86.4 | 87.9 | 84.9 | transistors: extracted core, rest schematic |
+| supply current, bridge excluded | at most 140 uA | 115.9 |  |  | transistors: extracted core, rest schematic |
 | model noise density against the transistors | at most 1.5 dB | 0.38 | 0.37 | 0.40 | model and transistors |
 | input noise 0.1 to 10 Hz (stretch) | at most 0.15 uVrms | 0.053 | 0.045 | 0.063 | model |
-| output ripple without mismatch (stretch) | at most 30 mV | 0.038 |  |  | transistors, extracted core |
-| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.107 |  |  | transistors, extracted core |
-| output common mode against vdd/2 | at most 100 mV | 0.62 | 0.77 | 2.27 | transistors, extracted core |
-| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors, extracted core, chop_ctrl's standard cells |
-| phase-end outputs after settle's release | at most 1.6 mV | 0.142 | 0.125 | 0.157 | transistors, extracted core, chop_ctrl's standard cells |
-| summing nodes' common mode against vcmi after release | at most 50 mV | 0.62 | 0.50 | 0.75 | transistors, extracted core, chop_ctrl's standard cells |
-| held differential output | at most 10 mV | 0.006 | under 0.001 | under 0.001 | transistors, extracted core |
+| output ripple without mismatch (stretch) | at most 30 mV | 0.038 |  |  | transistors: extracted core, rest schematic |
+| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.107 |  |  | transistors: extracted core, rest schematic |
+| output common mode against vdd/2 | at most 100 mV | 0.62 | 0.77 | 2.27 | transistors: extracted core, rest schematic |
+| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| phase-end outputs after settle's release | at most 1.6 mV | 0.142 | 0.125 | 0.157 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| summing nodes' common mode against vcmi after release | at most 50 mV | 0.62 | 0.50 | 0.75 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| held differential output | at most 10 mV | 0.006 | under 0.001 | under 0.001 | transistors: extracted core, rest schematic |
 | chop_ctrl testbench failures | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl unknown outputs after reset | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl routing and timing violations | 0 | 0 |  |  | routed block, slow and fast corners |
