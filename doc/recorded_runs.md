@@ -252,6 +252,8 @@ Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/off
 
 Without mismatch the outputs at the two phase ends agree within 1.14 mV after the hold, inside R1's 1.6 mV, so the charge that moved during the hold is gone. The 9.29 mV after the first release belongs to the bleed copy alone, whose 10 Mohm pull xp and xn during the window (the start-up bench gives 0.157 mV at ff_hot in CI). With mismatch the held output drifts by 63 mV in 1 ms and the sample then carries its own ripple, which is why its figures are stated and not judged by R1.
 
+Parking the pseudo-resistors leaves the node between each pair (rmp, rmn) joined to capacitors only, so ngspice finds the first point of this copy by its transient fallback instead of an operating point. Every supply is at zero then, and the copies of `make r2` and `make e1` have the same node.
+
 Run: `make r4` (after `signoff sim signoff/towchop.toml startup --corner ff_hot`), extracted core, 4949 s of CPU for both runs. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
 
 ## The model's long records
