@@ -218,10 +218,6 @@ def folded(freq, density, f_chop, harmonics=HARMONICS):
     return float(np.sum(weights * values) + tail * density[-1])
 
 
-def at_frequency(freq, density, f0):
-    return float(np.exp(np.interp(math.log(f0), np.log(freq), np.log(density))))
-
-
 def noise_terms(p, f_chop=F_CHOP):
     """Chopped in-band density of each source, V^2/Hz at the bridge."""
     cp = p.cp
@@ -242,7 +238,7 @@ def held_density(p, f0=F_CHOP):
     return (
         bridge_noise(R_ARM, p.kelvin)
         + chopper_noise(p.r_on, p.kelvin)
-        + at_frequency(p.noise_freq, stage, f0)
+        + measure._log_interp(f0, p.noise_freq, stage, "stage-1 noise")
         + pseudo_resistor_noise(p.r_pseudo, p.cin, f0, p.kelvin)
     )
 

@@ -63,9 +63,10 @@ echo "cin_pf = $&cin_pf"
 echo "cfb_pf = $&cfb_pf"
 
 * whole capacitance on xp2 with every plate at AC ground
-* A 10 pA DC test current moved xp2 by about 300 mV at ss_cold, far beyond
-* the pseudo-resistors' small-signal range, so their resistance is read as
-* the real part of the node's admittance at 1 Hz instead.
+* With a 10 pA DC test current the operating point at ss_cold put both summing
+* nodes 300 to 390 mV above vcmi, the undriven one too, and the resistance came
+* out negative. The resistance is read as the real part of the node's
+* admittance at 1 Hz instead, which needs no DC step.
 alter ixp acmag = 1
 ac lin 1 10k 10k
 let ctot = real(imag(1/v(xp2))/(2*pi*10k))*1e12

@@ -16,7 +16,7 @@ towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier 
 
 Every block is a hand-written SPICE subcircuit in cells/ (capnet.spice is typed out by scripts/capnet.py). The top level, cells/towchop.spice, only connects them. Each cell's header gives its supply, its current and the levels of the nodes it shares.
 
-The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.2 to 1.4 Gohm over the corners, a time constant of 11.7 to 12.6 ms with capnet's 7.6 to 9.3 pF and the pair's gates on each summing node (the model bench of the CI run below, extracted capnet). The MIM capacitors of the netlists add up to about 54,300 um2, of which 39,200 are the Miller capacitors, and capnet's ring of dummy units adds 6,300.
+The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.33 to 1.49 Gohm (small-signal) over the corners, a time constant of 11.7 to 12.6 ms with capnet's 7.6 to 9.3 pF and the pair's 0.22 pF of gates on each summing node (the model bench of the CI run below, extracted capnet). The MIM capacitors of the netlists add up to about 54,300 um2, of which 39,200 are the Miller capacitors, and capnet's ring of dummy units adds 6,300.
 
 ## Ports
 

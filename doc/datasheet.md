@@ -143,7 +143,7 @@ chop_ctrl passes en and hold through two-register synchronisers. After en rises 
 | running | 1 | 0 | 1 | 0 | 1 |
 | held | 1 | 1 | 0 | 0 | 0 |
 
-In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. chop_en rises at 80 us, settle falls at 240 us, and ready rises at 400 us. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready adds 8 more periods as margin for the system. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
+In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 400 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready adds 8 more periods as margin for the system. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
 
 rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs within four periods.
 

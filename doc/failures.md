@@ -74,4 +74,4 @@ The crossings of the drawn cells' own rows added slow devices at 3.0 V and 105 C
 
 ## The model's block decks on the extraction
 
-The model's stage1 deck first read gm and the gate capacitance of the input pair from the devices by name (`@n.xs1.xma1...`), which the extraction renumbers, so the first run under signoff stopped. It now reads both at the terminals of a second stage1 copy whose outputs are held at the stage2 level (the differential output current for gm, the input current at 10 kHz for the capacitance). The capnet deck then read the pseudo-resistance as 10 pA over the DC step it gives. At ss_cold that current moved the summing node about 300 mV, far outside the small-signal range, and the figure came out negative. The resistance is now the real part of the node's admittance at 1 Hz. In the record over 24 mismatch runs one operating point at 27 C still landed 450 mV off vcmi and gave 6 Mohm. The deck now starts xp2 and xn2 from nodesets at vdd/3, and the model stops when the summing node sits more than 20 mV off vcmi.
+The model's stage1 deck first read gm and the gate capacitance of the input pair from the devices by name (`@n.xs1.xma1...`), which the extraction renumbers, so the first run under signoff stopped. It now reads both at the terminals of a second stage1 copy whose outputs are held at the stage2 level (the differential output current for gm, the input current at 10 kHz for the capacitance). The capnet deck then read the pseudo-resistance as 10 pA over the DC step it gives. At ss_cold the operating point put both summing nodes 300 to 390 mV above vcmi, the undriven one too, so the figure came out negative, while with no test current they sat within 1.1 mV of vcmi. The resistance is now the real part of the node's admittance at 1 Hz. In the record over 24 mismatch runs one operating point at 27 C still landed 450 mV off vcmi and gave 6 Mohm. The deck now starts xp2 and xn2 from nodesets at vdd/3, and the model stops when the summing node sits more than 20 mV off vcmi.

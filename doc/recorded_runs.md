@@ -121,7 +121,7 @@ Run: `make clkgen` (extracted chop_in and chop_fb).
 
 The replica holds the resistance within 15 % over the corners. The pair's gate capacitance (about 0.4 pF a side) adds about 5 % to the time constant in the whole circuit.
 
-Run: `python3 -m towchop.blocks pseudo_r --corner CORNER --extracted`.
+Run: `python3 -m towchop.blocks pseudo_r --corner CORNER --extracted`. The model bench of CI reads the same resistance as the real part of the node's admittance at 1 Hz, with no DC step: 1.43, 1.33 and 1.49 Gohm at tt, ss_cold and ff_hot, and with the pair's gates 12.4, 12.6 and 11.7 ms.
 
 ## Crossings
 
