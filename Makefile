@@ -78,7 +78,7 @@ REC ?= /tmp/towchop_rec
 JOBS ?= 4
 CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss_low_hot
 
-.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads
+.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5
 
 crossings: setup layout logic-netlist
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
@@ -102,6 +102,13 @@ clkgen: extract
 	for corner in tt ss_cold ff_hot; do \
 		$(PYTHON) -m towchop.blocks clkgen --corner $$corner --extracted --folder $(REC)/clkgen_$$corner || exit 1; \
 	done
+
+# ripple-reduction loop: recovery after a full-scale step, and rrl_int's inputs under 1 pA of leakage (F5)
+recovery: setup layout
+	signoff sim runs/recovery.toml recovery --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(REC)/recovery
+
+f5: setup
+	$(PYTHON) -m towchop.blocks rrl_int_leak --corner ff_hot --folder $(REC)/f5_ff_hot
 
 r3:
 	$(PYTHON) -m towchop.blocks stage1_noise --corner ff_hot --folder $(REC)/stage1_noise_ff_hot

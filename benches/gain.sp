@@ -3,6 +3,8 @@ towchop gain: +5 mV and -5 mV bridge steps, chopping
 .param dlt={2*vin/vdd}
 
 .include cells/towchop.spice
+* rrl_en high, the product's default mode
+.param rrl=1
 * supplies ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
@@ -16,6 +18,8 @@ Ven ens 0 pwl(0 0 5u {vddd})
 Ren ens chop_en 1k
 Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
 Rset sets settle 1k
+Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
+Rrrl rrls rrl_en 1k
 
 * bridge, four 5 kohm arms from vdd
 R1 vdd inp {5k*(1-dlt/2)}
@@ -29,20 +33,20 @@ R6 bp 0 {5k*(1+dlt/2)}
 R7 vdd bn {5k*(1+dlt/2)}
 R8 bn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
-tran 20n 300u
-wrdata gain_pos.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
+save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
+tran 100n 470u
+wrdata gain_pos.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 alterparam vin=-5m
 reset
-tran 20n 300u
-wrdata gain_neg.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
+tran 100n 470u
+wrdata gain_neg.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 .endc
 .end

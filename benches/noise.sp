@@ -12,6 +12,8 @@ Ven ens 0 0
 Ren ens chop_en 1k
 Vset sets 0 0
 Rset sets settle 1k
+Vrrl rrls 0 {vddd}
+Rrrl rrls rrl_en 1k
 
 * balanced bridge with the test source in the inp arm
 R1 vdd inpb 5k
@@ -20,7 +22,7 @@ Vsig inpb inp dc 0 ac 1
 R3 vdd inn 5k
 R4 inn 0 5k
 
-Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 

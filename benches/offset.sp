@@ -1,5 +1,7 @@
 towchop residual offset: balanced bridge, chopping
 .include cells/towchop.spice
+* rrl_en high, the product's default mode
+.param rrl=1
 * supplies ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
@@ -13,6 +15,8 @@ Ven ens 0 pwl(0 0 5u {vddd})
 Ren ens chop_en 1k
 Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
 Rset sets settle 1k
+Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
+Rrrl rrls rrl_en 1k
 
 * balanced bridge
 R1 vdd inp 5k
@@ -20,16 +24,16 @@ R2 inp 0 5k
 R3 vdd inn 5k
 R4 inn 0 5k
 
-Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn)
-tran 20n 300u
-wrdata offset.txt v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn)
+save v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vip) v(xdut.vin)
+tran 100n 470u
+wrdata offset.txt v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vip) v(xdut.vin)
 .endc
 .end

@@ -12,6 +12,8 @@ Ven ens 0 0
 Ren ens chop_en 1k
 Vset sets 0 0
 Rset sets settle 1k
+Vrrl rrls 0 {vddd}
+Rrrl rrls rrl_en 1k
 
 * balanced bridge
 R1 vdd inp 5k
@@ -20,7 +22,7 @@ R3 vdd inn 5k
 R4 inn 0 5k
 
 * towchop as its cells, with the loop broken between stage2 and its loads
-Xclk vdd 0 vddd clk chop_en settle in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb clkgen
+Xclk vdd 0 vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb clkgen
 Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
 Xchin inp inn cinp cinn in1 in1b in2 in2b vdd 0 chop_in
 Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd 0 capnet
@@ -29,12 +31,20 @@ Xcm vdd 0 outp outn vcmo vbp vcmfb cmfb
 Xchmid o1p o1n g2p g2n md1 md1b md2 md2b vdd 0 chop_mid
 Xs2 vdd 0 g2p g2n outps outns vbp st stb stage2
 Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd 0 chop_fb
+Xchrrl outp outn ip in md1 md1b md2 md2b vdd 0 chop_rrl
+Xint vdd 0 ip in vip vin vcmi vpr vbp rst rrl_int
+Xgm vdd 0 vin vip o1p o1n vbp rrl_gm
 CLp outp 0 2p
 CLn outn 0 2p
 
-* feedback plate wire loads, as in towchop
+* wire loads, as in towchop
 CWFP fbp 0 40f
 CWFN fbn 0 40f
+CWRST rst 0 100f
+CWIP ip 0 20f
+CWIN in 0 20f
+CWVP vip 0 30f
+CWVN vin 0 30f
 
 * probes: stage2 side is d, load side is l
 Vprobep outp outps dc 0 ac 0

@@ -18,6 +18,8 @@ Ven ens 0 pwl(0 0 15u 0 15.01u {vddd})
 Ren ens en 1k
 Vhold holds 0 0
 Rhold holds hold 1k
+Vrrl rrls 0 pwl(0 0 10u {vddd})
+Rrrl rrls rrl_en 1k
 
 * sequencer on vddd, settle is released about 11 periods after en rises
 Xctrl clk rst_n en hold chop_en settle ready vddd 0 chop_ctrl
@@ -28,16 +30,16 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vdd inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 20n 500u
+tran 100n 650u
 wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

@@ -1,5 +1,7 @@
 towchop supply current: chopping, bridge on its own source
 .include cells/towchop.spice
+* rrl_en high, the product's default mode
+.param rrl=1
 * supplies ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
@@ -14,6 +16,8 @@ Ven ens 0 pwl(0 0 5u {vddd})
 Ren ens chop_en 1k
 Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
 Rset sets settle 1k
+Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
+Rrrl rrls rrl_en 1k
 
 * bridge at +5 mV, fed at the same voltage from Vbr
 .param dlt={0.01/vdd}
@@ -22,16 +26,16 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vbr inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vdd) i(vddd)
-tran 20n 200u
-wrdata supply.txt v(clk) i(vdd) i(vddd)
+save v(clk) v(settle) i(vdd) i(vddd)
+tran 100n 370u
+wrdata supply.txt v(clk) v(settle) i(vdd) i(vddd)
 .endc
 .end

@@ -1,5 +1,6 @@
 * clkgen: chopper clock, level shifters and non-overlapping drivers
-* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.4 uA mean at tt. clk, chop_en, settle at vddd levels; every output swings vdd.
+* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.4 uA mean at tt. clk, chop_en, settle, rrl_en at vddd levels; every output swings vdd.
+* rst is high while settle is high, chop_en or rrl_en is low, and until the first rising clk edge after that ends.
 
 * gates
 .subckt clkgen_inv a y vdd vss wn=1u wp=1u lenn=0.6u lenp=0.5u
@@ -53,8 +54,8 @@ XPL sp vss vdd vdd sg13_hv_pmos w=0.8u l=6u $ always on, 12 uA, matches the nmos
 XC y vss cap_cmim w=9.5u l=9.5u $ 135 fF, about 20 ns to vdd/2
 .ends clkgen_dly
 
-.subckt clkgen vdd vss vddd clk chop_en settle in1 in1b in2 in2b fb1 fb1b fb2 fb2b
-+ md1 md1b md2 md2b st stb
+.subckt clkgen vdd vss vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b
++ md1 md1b md2 md2b st stb rst rstb
 
 * clock gating and settle, vddd
 * Thick-oxide gates switch here at ss_cold with 1.08 V, so no lv devices are used.
@@ -123,13 +124,39 @@ Xmd1g d1 vdd md1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one invert
 Xmd1bg d1b vss md1bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xmd1 md1n md1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in1
 Xmd1b md1bn md1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in1b
-XCmd1 md1 vss cap_cmim w=4.4u l=4.4u $ 29 fF: 17 fF of chop_mid gates and 80 fF of wire up to in1's 66 and 60 fF
-XCmd1b md1b vss cap_cmim w=5.2u l=5.2u $ 41 fF: 4 fF of chop_mid gates and 80 fF of wire up to in1b's 65 and 60 fF
+XCmd1 md1 vss cap_cmim w=4.23u l=4.23u $ 27 fF: 17 fF of chop_mid gates, 2 fF of chop_rrl gates and 80 fF of wire up to in1's 66 and 60 fF
+XCmd1b md1b vss cap_cmim w=5.14u l=5.14u $ 40 fF: 4 fF of chop_mid gates, 1 fF of chop_rrl gates and 80 fF of wire up to in1b's 65 and 60 fF
 Xmd2g d2 vdd md2n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xmd2bg d2b vss md2bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xmd2 md2n md2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in2
 Xmd2b md2bn md2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in2b
-XCmd2 md2 vss cap_cmim w=4.4u l=4.4u $ as md1
-XCmd2b md2b vss cap_cmim w=5.2u l=5.2u $ as md1b
+XCmd2 md2 vss cap_cmim w=4.23u l=4.23u $ as md1
+XCmd2b md2b vss cap_cmim w=5.14u l=5.14u $ as md1b
+
+* integrator reset, vddd
+* run is rrl_en and chop_en and not settle. The master (mb) is set by run while
+* clk is low and the slave (rstd) takes it over at clk's rising edge, so the
+* reset ends only at the start of a phase 2. Both are cleared at once while
+* run is low, so the reset itself never waits for clk.
+Xrung rrl_en chop_en enb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
+Xrun enb settle run vddd vss clkgen_nor wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xmset clk mb mset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xmst run mset mb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xmsti mb m vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xsset clk m sset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xshold sset rstd shold vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xslv run shold rstd vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung, also drives a level shifter nmos
+Xslvi rstd rstdb vddd vss clkgen_inv wn=1u wp=2u lenn=0.45u lenp=0.4u $ drives a level shifter nmos
+
+* reset level shifter and outputs, 160 fF each
+* Before vddd can drive the shifter, its latch would come up either way with
+* vdd. The small nmos on rq makes it come up in reset, and it only helps the
+* shifter afterwards.
+Xlsrst rstdb rstd rq rqb vdd vss clkgen_ls
+XNpu rq rqb vss vss sg13_hv_nmos w=0.3u l=0.6u $ minimum, little channel charge on rq
+Xrsti rqb rsti vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
+Xrst rsti rst vdd vss clkgen_inv wn=0.3u wp=0.6u $ 5 to 10 ns edges into 160 fF
+Xrstbi rq rstbi vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
+Xrstb rstbi rstb vdd vss clkgen_inv wn=0.3u wp=0.6u $ 5 to 10 ns edges into 160 fF
 
 .ends clkgen

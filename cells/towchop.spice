@@ -1,9 +1,9 @@
 * towchop: chopper-stabilised capacitively coupled instrumentation amplifier
-* vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 110 uA at tt. Inputs near vdd/2; outputs at vdd/2 plus or minus 0.25 V.
-.subckt towchop vdd vss vddd ibias clk chop_en settle inp inn outp outn
+* vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 121 uA at tt. Inputs near vdd/2; outputs at vdd/2 plus or minus 0.25 V.
+.subckt towchop vdd vss vddd ibias clk chop_en settle rrl_en inp inn outp outn
 
 * clocks
-Xclk vdd vss vddd clk chop_en settle in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb clkgen
+Xclk vdd vss vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb clkgen
 
 * bias
 Xbias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo bias
@@ -24,6 +24,13 @@ Xs2 vdd vss g2p g2n outp outn vbp st stb stage2
 * outn faces fbp and outp faces fbn in phase 1, so the loop is negative.
 Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd vss chop_fb
 
+* ripple-reduction loop
+* The offset current into o1p raises vi, so rrl_gm takes vi reversed and draws
+* it back out of o1p.
+Xchrrl outp outn ip in md1 md1b md2 md2b vdd vss chop_rrl
+Xint vdd vss ip in vip vin vcmi vpr vbp rst rrl_int
+Xgm vdd vss vin vip o1p o1n vbp rrl_gm
+
 * wire load estimate, removed once drawn
 CWI1 in1 vss 60f
 CWI1B in1b vss 60f
@@ -41,4 +48,9 @@ CWST st vss 150f
 CWSTB stb vss 150f
 CWFP fbp vss 40f
 CWFN fbn vss 40f
+CWRST rst vss 100f
+CWIP ip vss 20f
+CWIN in vss 20f
+CWVP vip vss 30f
+CWVN vin vss 30f
 .ends towchop

@@ -197,3 +197,57 @@ covers it.
      - low
      - The README gives the measured figures.
      - none
+
+Review of the next revision's plan
+----------------------------------
+
+The plan for the ripple-reduction loop, the input-impedance boost and the
+power-down was read against the landed circuit by hand calculation. F2, F3
+and F5 concern the ripple-reduction loop, which is built. F1 and F4 concern
+the boost and the power-down, which are not built yet and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F2
+     - The loop is slower than planned, because the ripple is a settled
+       square wave and not a triangle (-40 C, 3-sigma die, 58 mV at release,
+       Gm3 2 uS: 2 to 4 % of the ripple left at ready 8 periods later).
+     - medium
+     - The model's loop share uses the settled square's sense charge,
+       2 Cs (Vos1/beta) tanh(T/(4 tau_m)). rrl_gm is sized for 2.6 uS and
+       held flat over the corners. chop_ctrl raises ready 10 periods after
+       settle's release, where the model puts a 4-sigma die under 1 mV at
+       every corner. Every ripple and offset window starts at ready.
+     - model rows ``rrl_share`` (k between 0.1 and 0.5) and
+       ``rrl_ready_ripple`` (4-sigma die at ready, at most 1 mV) at every
+       corner; offset rows ``ripple_mismatch`` and ``phase_end_mismatch`` on
+       the 24 offset runs, from ready.
+   * - F3
+     - The integrator takes any output step for ripple (+5 mV released from
+       settle moves vi by 0.08 V, about 15 mV of ripple that decays over
+       several periods; full scale takes vi to 0.52 V).
+     - medium
+     - clkgen holds the integrator in reset while settle is high, while
+       chop_en or rrl_en is low and until the first rising clock edge after
+       settle falls. rrl_gm stays monotonic over vi of plus or minus 0.55 V.
+       The recovery time after a full-scale step is recorded and stated in
+       the datasheet.
+     - gain bench, row ``ripple_signal`` (ripple at the end of the +5 mV
+       run) at every corner; ``make recovery``; clkgen block bench (reset
+       timing).
+   * - F5
+     - The integrator's common-mode loop cannot hold its input nodes against
+       leakage (105 C, 1 pA on about 5 pF: 0.2 V a second).
+     - low
+     - A pseudo-resistor pair from each integrator input to vcmi, gated by
+       the pseudo-resistors' own vpr.
+     - ``make f5``: rrl_int's inputs with 1 pA injected at 105 C over 70 ms,
+       doc/recorded_runs.md.

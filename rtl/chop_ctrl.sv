@@ -5,7 +5,7 @@
 // while clk is low, which is the start of the chopper's phase 1.
 module chop_ctrl #(
     parameter int SETTLE_PERIODS = 8,
-    parameter int READY_PERIODS = 8
+    parameter int READY_PERIODS = 10
 ) (
     input  logic clk,
     input  logic rst_n,

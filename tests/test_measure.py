@@ -442,3 +442,29 @@ def test_read_raw_refuses_complex_short_and_plain_files(tmp_path):
     path.write_text("no marker\n")
     with pytest.raises(ValueError, match="not a binary raw file"):
         measure.read_raw(path)
+
+
+# recovery
+
+def test_recovery_time_known_answer():
+    times = np.arange(10.0)
+    values = np.array([0.0, 5, 4, 3, 0.5, 2, 0.9, 0.1, -0.2, 0.3])
+    # the last entry above 1 is at 5, so it holds from 6 on
+    assert measure.recovery_time(times, values, 1.0, 2.5) == pytest.approx(3.5)
+    assert measure.recovery_time(times, -values, 1.0, 2.5) == pytest.approx(3.5)
+    assert measure.recovery_time(times, values, 10.0, 2.5) == 0.0
+
+
+@pytest.mark.parametrize(
+    "times, values, start",
+    [
+        (np.arange(5.0), np.array([0, 0, 0, 0, 2.0]), 0.5),
+        (np.arange(5.0), np.zeros(5), 7.0),
+        (np.array([0.0, 2, 1, 3, 4]), np.zeros(5), 0.5),
+        (np.arange(5.0), np.array([0, 0, np.nan, 0, 0]), 0.5),
+        (np.arange(5.0), np.zeros(4), 0.5),
+    ],
+)
+def test_recovery_time_refuses_bad_input(times, values, start):
+    with pytest.raises(ValueError):
+        measure.recovery_time(times, values, 1.0, start)

@@ -244,3 +244,169 @@ def test_gather_fails_without_a_log(tmp_path):
     write_runs(tmp_path, {deck: text for deck, text in LOGS.items() if deck != "chop_in"})
     with pytest.raises(OSError):
         model.gather(tmp_path, 27.0)
+
+
+# ripple-reduction loop
+
+def test_loop_share_known_answer():
+    # 2 x 2.5 uS x 1 pF x tanh(1) / (1/35 x 300 uS x 2 pF) = 0.2221
+    share = model.loop_share(2.5e-6, 1e-12, 2e-12, 1 / 35, 300e-6, 4 / T_CHOP, T_CHOP)
+    assert share == pytest.approx(2 * 2.5e-6 * 1e-12 * math.tanh(1) * 35 / (300e-6 * 2e-12), rel=1e-12)
+    assert share == pytest.approx(0.2221, abs=1e-4)
+
+
+def test_loop_share_grows_with_gm3_and_falls_with_cint():
+    base = model.loop_share(2.5e-6, 1e-12, 2e-12, 1 / 35, 300e-6, 3e5, T_CHOP)
+    assert model.loop_share(5e-6, 1e-12, 2e-12, 1 / 35, 300e-6, 3e5, T_CHOP) == pytest.approx(2 * base)
+    assert model.loop_share(2.5e-6, 1e-12, 4e-12, 1 / 35, 300e-6, 3e5, T_CHOP) == pytest.approx(base / 2)
+
+
+def test_loop_time_constant_of_a_share_of_one_minus_one_over_e():
+    assert model.loop_time_constant(1 - 1 / math.e, T_CHOP) == pytest.approx(T_CHOP / 2)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, 1.5])
+def test_loop_time_constant_refuses_a_share_outside_zero_to_one(share):
+    with pytest.raises(ValueError):
+        model.loop_time_constant(share, T_CHOP)
+
+
+def test_ripple_after_and_half_periods_to_agree():
+    # 64 mV halved each half period: 1 mV after 6
+    assert model.ripple_after(64e-3, 0.5, 6) == pytest.approx(1e-3)
+    assert model.ripple_after(-64e-3, 0.5, 6) == pytest.approx(1e-3)
+    assert model.half_periods_to(64e-3, 0.5, 1e-3) == 6
+    assert model.half_periods_to(64e-3, 0.5, 0.99e-3) == 7
+    assert model.half_periods_to(0.5e-3, 0.5, 1e-3) == 0
+
+
+def test_residual_ripple_of_the_integrator_error_keeps_its_sign():
+    assert model.ripple_residual_offset(0.3e-3, 0.36, 1e6) == pytest.approx(0.30036e-3)
+    assert model.ripple_residual_offset(-0.3e-3, 0.36, 1e6) == pytest.approx(0.29964e-3)
+    assert model.ripple_residual_offset(0, 0.36, 1000) == pytest.approx(0.36e-3)
+
+
+def test_residual_ripple_of_injection_is_half_a_mv_a_fc_on_one_pf():
+    assert model.ripple_residual_injection(1e-15, 1e-12) == pytest.approx(0.5e-3)
+    assert model.ripple_residual_injection(-2e-15, 1e-12) == pytest.approx(1e-3)
+
+
+def test_pelgrom_and_pair_offset():
+    assert model.pelgrom_sigma(4.5e-3, 800) == pytest.approx(4.5e-3 / math.sqrt(800))
+    # pair alone: sqrt(2) sigma; load with gm ratio 0.5 and the same sigma adds a quarter
+    single = model.pelgrom_sigma(4.5e-3, 100)
+    assert model.pair_offset_sigma(4.5e-3, 100, 7e-3, 1e12, 0.3) == pytest.approx(math.sqrt(2) * single, rel=1e-6)
+    assert model.pair_offset_sigma(4.5e-3, 100, 4.5e-3, 100, 0.5) == pytest.approx(
+        math.sqrt(2 * single**2 * 1.25), rel=1e-12
+    )
+
+
+def test_injection_mismatch_known_answer():
+    # 2 fF of gate, 7 mV um over 0.3 um2: 2e-15 x 12.78 mV / sqrt(2)
+    assert model.injection_mismatch(2e-15, 7e-3, 0.3) == pytest.approx(2e-15 * 7e-3 / math.sqrt(0.3) / math.sqrt(2))
+
+
+CELL = """* a cell
+.subckt demo a b
+XMA1 a g s s sg13_hv_pmos w=80u l=5u ng=4   $ pair
+XMA2 a g s s sg13_hv_pmos w=80u l=5u ng=4
+XMF f n 0 0 sg13_hv_nmos w=6u l=80u ng=4
+XC a b cap_cmim w=12.9u l=12.9u
+.ends
+"""
+
+
+def test_device_area_sums_the_named_instances():
+    assert model.device_area(CELL, ["XMA1", "XMA2"]) == pytest.approx(800)
+    assert model.device_area(CELL, ["XMF"]) == pytest.approx(480)
+
+
+@pytest.mark.parametrize(
+    "text, names",
+    [
+        (CELL, ["XMB1"]),
+        (CELL + "XMF f n 0 0 sg13_hv_nmos w=6u l=80u\n", ["XMF"]),
+        (CELL.replace("w=6u l=80u", "w=6u"), ["XMF"]),
+        (CELL.replace("w=6u l=80u", "w=6q l=80u"), ["XMF"]),
+    ],
+)
+def test_device_area_fails_on_missing_doubled_or_garbled_instances(text, names):
+    with pytest.raises(ValueError):
+        model.device_area(text, names)
+
+
+RRL_LOG = """gm3_us = 2.6
+cs_pf = 1.0
+cgate_switch_ff = 3.4
+cint_pf = 2.0
+a_int = 1e6
+gm_int_pair_us = 20
+gm_int_fixed_us = 3.6
+gm_int_steered_us = 1.4
+gm_int_source_us = 1.25
+"""
+AREAS = {"stage1_pair": 150, "stage1_load": 240, "int_pair": 800, "int_fixed": 480, "int_steered": 45,
+         "int_source": 32, "rrl_switch": 0.3}
+
+
+def write_loop(folder, rrl=RRL_LOG, stage1=LOGS["stage1"] + "gm_load_us = 60\n"):
+    for deck, text in (("rrl", rrl), ("stage1", stage1)):
+        (folder / deck).mkdir(parents=True, exist_ok=True)
+        (folder / deck / "run.log").write_text(text)
+
+
+def loop(**changes):
+    values = dict(gm3=2.6e-6, cs=1e-12, cint=2e-12, a_int=1e6, cgate_switch=3.4e-15, gm_load=60e-6,
+                  gm_int_pair=20e-6, gm_int_fixed=3.6e-6, gm_int_steered=1.4e-6, gm_int_source=1.25e-6,
+                  areas=dict(AREAS))
+    values.update(changes)
+    return model.Loop(**values)
+
+
+def test_gather_loop_known_answer(tmp_path, monkeypatch):
+    write_loop(tmp_path)
+    monkeypatch.setattr(model, "cell_areas", lambda read=None: dict(AREAS))
+    found = model.gather_loop(tmp_path)
+    assert found.gm3 == pytest.approx(2.6e-6)
+    assert found.cint == pytest.approx(2e-12)
+    assert found.gm_load == pytest.approx(60e-6)
+
+
+def test_gather_loop_fails_without_the_load_transconductance(tmp_path, monkeypatch):
+    write_loop(tmp_path, stage1=LOGS["stage1"])
+    monkeypatch.setattr(model, "cell_areas", lambda read=None: dict(AREAS))
+    with pytest.raises(ValueError):
+        model.gather_loop(tmp_path)
+
+
+@pytest.mark.parametrize("name, value", [("gm3", 0.0), ("cint", float("inf")), ("a_int", -5.0)])
+def test_garbled_loop_parameter_fails(name, value):
+    with pytest.raises(ValueError):
+        loop(**{name: value})
+
+
+def test_loop_without_an_area_fails():
+    with pytest.raises(ValueError):
+        loop(areas={key: value for key, value in AREAS.items() if key != "int_pair"})
+
+
+def test_loop_figures_follow_the_equations():
+    p = parameters()
+    found = model.loop_figures(p, loop(), ready_periods=8)
+    beta = model.feedback_factor(p.cin, p.cfb, p.cp)
+    omega = model.crossover(p.gm1, p.cm, beta)
+    share = model.loop_share(2.6e-6, 1e-12, 2e-12, beta, p.gm1, omega, T_CHOP)
+    assert found["k_rrl"] == pytest.approx(share)
+    sigma = model.pair_offset_sigma(4.5e-3, 150, 7e-3, 240, 60e-6 / p.gm1)
+    start = model.ripple_settled(4 * sigma, beta, omega, T_CHOP)
+    assert found["ripple_start_mv"] == pytest.approx(start * 1e3)
+    assert found["ripple_ready_mv"] == pytest.approx(start * (1 - share) ** 15 * 1e3)
+    assert found["ready_periods_needed"] == math.ceil((model.half_periods_to(start, share, 1e-3) + 1) / 2)
+
+
+def test_loop_figures_need_more_periods_with_a_weaker_transconductor():
+    p = parameters()
+    strong = model.loop_figures(p, loop(gm3=3e-6), ready_periods=8)
+    weak = model.loop_figures(p, loop(gm3=1.5e-6), ready_periods=8)
+    assert weak["ready_periods_needed"] > strong["ready_periods_needed"]
+    assert weak["ripple_ready_mv"] > strong["ripple_ready_mv"]

@@ -24,6 +24,11 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def released(t, at=1.5 * PERIOD):
+    """settle, high until a start of phase 1 after the supply ramp"""
+    return np.where(t < at, 1.2, 0.0)
+
+
 def record(t, vin, vout, common=VDD / 2, ripple=0.0, vopen=None):
     """Bridge and outputs with a ripple at the clock frequency.
 
@@ -34,6 +39,7 @@ def record(t, vin, vout, common=VDD / 2, ripple=0.0, vopen=None):
     return {
         "time": t,
         "v(clk)": clock(t),
+        "v(settle)": released(t),
         "v(inp)": VDD / 2 + vin / 2 + 0 * t,
         "v(inn)": VDD / 2 - vin / 2 + 0 * t,
         "v(outp)": common + out / 2,
@@ -53,7 +59,9 @@ def kicked(t, level, kicks, tau):
     return level * (1 + kick)
 
 
-def time_grid(periods=14, points=400):
+# ready comes 10 periods after settle falls at 1.5 periods, so ten whole
+# periods from ready need at least 22
+def time_grid(periods=24, points=400):
     return np.linspace(0, periods * PERIOD, periods * points + 1)
 
 
@@ -66,6 +74,26 @@ def test_gain_known_answer(tmp_path):
     assert figures["gain"] == pytest.approx(31.0, rel=1e-4)
     assert figures["gain_bridge"] == pytest.approx(31.0 / 1.005, rel=1e-4)
     assert figures["vocm_err_mv"] == pytest.approx(30.0, rel=1e-3)
+    # the +5 mV run's ripple, a 50 mV sine
+    assert figures["ripple_mv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_gain_window_before_ready_fails(tmp_path):
+    t = time_grid(periods=18)
+    write(tmp_path / "gain_pos.txt", record(t, 5e-3, 0.16))
+    write(tmp_path / "gain_neg.txt", record(t, -5e-3, -0.16))
+    with pytest.raises(ValueError, match="before ready"):
+        post.gain(tmp_path)
+
+
+def test_gain_without_settle_fails(tmp_path):
+    t = time_grid()
+    for name, vin in (("gain_pos.txt", 5e-3), ("gain_neg.txt", -5e-3)):
+        columns = record(t, vin, 32 * vin)
+        del columns["v(settle)"]
+        write(tmp_path / name, columns)
+    with pytest.raises(ValueError, match="v\\(settle\\)"):
+        post.gain(tmp_path)
 
 
 @pytest.mark.parametrize("kicks", [(0.4, 0.1), (0.1, 0.4)])
@@ -116,19 +144,21 @@ def test_gain_refuses_swapped_inputs(tmp_path):
         post.gain(tmp_path)
 
 
-def offset_record(t, vout, ripple, xdiff):
+def offset_record(t, vout, ripple, xdiff, vi=0.0):
     columns = record(t, 0.0, vout, ripple=ripple)
     del columns["v(inp)"], columns["v(inn)"]
-    columns["v(settle)"] = np.where(t < 1.5 * PERIOD, 1.2, 0.0)
     columns["v(xdut.xp)"] = 1.1 + xdiff / 2 + 0 * t
     columns["v(xdut.xn)"] = 1.1 - xdiff / 2 + 0 * t
+    columns["v(xdut.vip)"] = 1.1 + vi / 2 + 0 * t
+    columns["v(xdut.vin)"] = 1.1 - vi / 2 + 0 * t
     return columns
 
 
 def test_offset_known_answer(tmp_path):
     t = time_grid()
-    write(tmp_path / "offset.txt", offset_record(t, -1.6e-3, 0.01, 3e-6))
+    write(tmp_path / "offset.txt", offset_record(t, -1.6e-3, 0.01, 3e-6, vi=-0.2))
     figures = post.offset(tmp_path)
+    assert figures["vi_mv"] == pytest.approx(-200.0, rel=1e-6)
     assert figures["vos_uv"] == pytest.approx(50.0, rel=1e-3)
     assert figures["xdiff_uv"] == pytest.approx(3.0, rel=1e-3)
     assert figures["ripple_mv"] == pytest.approx(10.0, rel=1e-3)
@@ -152,6 +182,15 @@ def test_offset_phase_ends_and_common_mode(tmp_path):
     assert figures["vos_uv"] == pytest.approx(2e-3 / 32 * 1e6, rel=1e-3)
 
 
+def test_offset_phase_ends_before_ready_fail(tmp_path):
+    t = time_grid()
+    columns = offset_record(t, 0.0, 0.0, 0.0)
+    columns["v(settle)"] = released(t, at=5.5 * PERIOD)
+    write(tmp_path / "offset.txt", columns)
+    with pytest.raises(ValueError, match="before ready"):
+        post.offset(tmp_path)
+
+
 def test_offset_needs_ten_whole_periods(tmp_path):
     t = time_grid(periods=9)
     write(tmp_path / "offset.txt", offset_record(t, 0.0, 0.0, 0.0))
@@ -163,8 +202,17 @@ def test_supply_known_answer(tmp_path):
     t = time_grid()
     # 100 uA drawn from vdd with 40 uA spikes in phase 2, 5 uA from vddd
     spikes = np.where((t % PERIOD) >= PERIOD / 2, 40e-6, 0.0)
-    write(tmp_path / "supply.txt", {"time": t, "v(clk)": clock(t), "i(vdd)": -(100e-6 + spikes), "i(vddd)": -5e-6 + 0 * t})
+    write(tmp_path / "supply.txt", {"time": t, "v(clk)": clock(t), "v(settle)": released(t),
+                                    "i(vdd)": -(100e-6 + spikes), "i(vddd)": -5e-6 + 0 * t})
     assert post.supply(tmp_path)["idd_ua"] == pytest.approx(125.0, rel=1e-3)
+
+
+def test_supply_window_before_ready_fails(tmp_path):
+    t = time_grid(periods=14)
+    write(tmp_path / "supply.txt", {"time": t, "v(clk)": clock(t), "v(settle)": released(t),
+                                    "i(vdd)": -100e-6 + 0 * t, "i(vddd)": -5e-6 + 0 * t})
+    with pytest.raises(ValueError, match="before ready"):
+        post.supply(tmp_path)
 
 
 def startup_record(t, tau=30e-6, release=2.25 * PERIOD, ready_at=6.25 * PERIOD):
@@ -283,3 +331,90 @@ def test_fallback_operating_point_is_refused(tmp_path):
     (tmp_path / "run.log").write_text("Note: Transient op started\nvod = 0\n")
     with pytest.raises(ValueError, match="did not converge"):
         post.check_log(tmp_path)
+
+
+# ready from chop_ctrl's RTL
+
+RTL = """module m #(
+    parameter int SETTLE_PERIODS = 8,
+    parameter int READY_PERIODS = 10
+) ();
+endmodule
+"""
+
+
+def test_rtl_parameter_known_answer():
+    assert post.rtl_parameter("READY_PERIODS", RTL) == 10
+    assert post.rtl_parameter("SETTLE_PERIODS", RTL) == 8
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        RTL.replace("READY_PERIODS = 10", "READY = 10"),
+        RTL.replace("READY_PERIODS = 10", "READY_PERIODS = 1O"),
+        RTL.replace("READY_PERIODS = 10", "READY_PERIODS = 0"),
+        RTL + "parameter int READY_PERIODS = 12,\n",
+    ],
+)
+def test_rtl_parameter_missing_garbled_or_doubled_fails(text):
+    with pytest.raises(ValueError):
+        post.rtl_parameter("READY_PERIODS", text)
+
+
+def test_ready_time_counts_falling_edges_after_release():
+    t = time_grid()
+    data = {"time": t, "v(settle)": released(t)}
+    falls = np.arange(1, 24) * PERIOD
+    release, ready = post.ready_time(data, falls, ready_periods=10)
+    assert release == pytest.approx(1.5 * PERIOD, abs=PERIOD / 400)
+    assert ready == pytest.approx(11 * PERIOD)
+
+
+# recovery after a step
+
+def recovery_record(t, step=14.25 * PERIOD, tau=2.5 * PERIOD, size=40e-3):
+    """A square ripple of size at the step, decaying with tau, on a 320 mV output."""
+    vin = np.where(t < step, 0.0, 10e-3)
+    square = np.where((t % PERIOD) < PERIOD / 2, 0.5, -0.5)
+    ripple = np.where(t < step, 0.0, size * np.exp(-(t - step) / tau)) * square
+    out = 32 * vin + ripple
+    return {
+        "time": t,
+        "v(clk)": clock(t),
+        "v(settle)": released(t),
+        "v(inp)": VDD / 2 + vin / 2,
+        "v(inn)": VDD / 2 - vin / 2,
+        "v(outp)": VDD / 2 + out / 2,
+        "v(outn)": VDD / 2 - out / 2,
+        "v(xdut.vip)": 1.1 + 0 * t,
+        "v(xdut.vin)": 1.1 + 0 * t,
+    }
+
+
+def test_recovery_known_answer(tmp_path):
+    t = time_grid(periods=34, points=2000)
+    step, tau = 14.25 * PERIOD, 2.5 * PERIOD
+    write(tmp_path / "recovery.txt", recovery_record(t, step, tau))
+    figures = post.recovery(tmp_path)
+    # phase ends differ by about 40 mV exp(-(t - step)/tau), under 1 mV after tau ln(40);
+    # the first period read inside the bound ends on a falling edge
+    inside = step + tau * np.log(40)
+    first = np.ceil(inside / PERIOD) * PERIOD
+    assert figures["t_recover_us"] == pytest.approx((first - step) * 1e6, abs=PERIOD * 1e6)
+    assert figures["t_recover_us"] > tau * np.log(40) * 1e6
+    assert figures["phase_diff_before_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_recovery_that_never_ends_fails(tmp_path):
+    t = time_grid(periods=34, points=2000)
+    write(tmp_path / "recovery.txt", recovery_record(t, tau=100 * PERIOD))
+    with pytest.raises(ValueError, match="never recovered"):
+        post.recovery(tmp_path)
+
+
+def test_recovery_step_before_ready_fails(tmp_path):
+    t = time_grid(periods=34, points=2000)
+    write(tmp_path / "recovery.txt", recovery_record(t, step=6.25 * PERIOD))
+    with pytest.raises(ValueError, match="before ready"):
+        post.recovery(tmp_path)

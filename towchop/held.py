@@ -25,7 +25,7 @@ write settle.raw
 .endc
 .end
 """
-SKIP_NODES = {"0", "vdd", "vddd", "clks", "ens", "sets", "inpb"}
+SKIP_NODES = {"0", "vdd", "vddd", "clks", "ens", "sets", "rrls", "inpb"}
 GROUNDS = {"0", "gnd"}
 REFERENCE = "held_ref"
 REFERENCE_SOURCE = "Vheld_ref"

@@ -319,6 +319,36 @@ def settling_time(t, y, final, tolerance, t0):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t0)
 
 
+def recovery_time(times, values, threshold, start):
+    """Time from start until |value| <= threshold holds for every later entry.
+
+    times and values are one entry per period (a phase-end difference and
+    when it was read). The result runs to the first entry of the last run of
+    entries inside the bound, 0 if every entry after start is inside it.
+    Raises ValueError if no entry follows start or the last one is outside.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError("times and values must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("times and values must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must increase")
+    if not (np.isfinite(threshold) and threshold > 0):
+        raise ValueError(f"threshold must be positive, got {threshold!r}")
+    later = times > start
+    if not np.any(later):
+        raise ValueError(f"no entry after {start:.6g}")
+    times, values = times[later], values[later]
+    outside = np.abs(values) > threshold
+    if outside[-1]:
+        raise ValueError(f"never recovered: {abs(values[-1]):.3g} at the last entry, bound {threshold:.3g}")
+    if not np.any(outside):
+        return 0.0
+    return float(times[np.flatnonzero(outside)[-1] + 1] - start)
+
+
 def edge_settling(t, y, t_edges, rel_tolerance, guard):
     """Longest time after a clock edge before y stays within rel_tolerance of its phase-end value.
 

@@ -10,15 +10,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import held, kit, measure
+from . import held, kit, measure, post
 
 BOLTZMANN = 1.380649e-23
 F_CHOP = 50e3
 R_ARM = 5e3
 BAND = (0.1, 10.0)
 HARMONICS = 199
-DECKS = ("stage1", "capnet", "chop_in", "stage2")
+AMPLIFIER_DECKS = ("stage1", "capnet", "chop_in", "stage2")
+DECKS = AMPLIFIER_DECKS + ("rrl",)
 SUMMING_LEVEL_MV = 20
+
+# the kit's mismatch of delvto, V um
+A_VT_NMOS = 7e-3
+A_VT_PMOS = 4.5e-3
+
+# ready is judged on a 4-sigma die, which must be within 1 mV of ripple
+READY_SIGMAS = 4
+READY_RIPPLE = 1e-3
 
 
 @dataclass(frozen=True)
@@ -133,6 +142,178 @@ def ripple_approach(t, gm1, vos1, period, cm, beta, tau_pseudo):
     steady = ripple_steady(gm1, vos1, period, cm)
     rate = (1 - correction_share(omega_c, period)) / tau_pseudo
     return steady - (steady - start) * np.exp(-rate * np.asarray(t, dtype=float))
+
+
+# ripple-reduction loop
+
+def loop_share(gm3, cs, cint, beta, gm1, omega_c, period):
+    """k = 2 Gm3 Cs tanh(omega_c T / 4) / (beta gm1 Cint), the share of the error removed each half period
+
+    A residual offset current gm1 Vos leaves a settled ripple r = (Vos / beta)
+    tanh(omega_c T / 4). Each half period Cs passes Cs r a side, which moves vi
+    by 2 Cs r / Cint and the cancelling current by Gm3 times that.
+    """
+    return 2 * gm3 * cs * math.tanh(omega_c * period / 4) / (beta * gm1 * cint)
+
+
+def loop_time_constant(share, period):
+    """tau = (T / 2) / -ln(1 - k): the error falls by 1 - k each half period"""
+    if not 0 < share < 1:
+        raise ValueError(f"the loop's share per half period must lie between 0 and 1, got {share!r}")
+    return period / 2 / -math.log(1 - share)
+
+
+def ripple_after(ripple_start, share, half_periods):
+    """r_n = r_0 (1 - k)^n"""
+    return abs(ripple_start) * (1 - share) ** half_periods
+
+
+def half_periods_to(ripple_start, share, ripple_end):
+    """n = ln(r_end / r_0) / ln(1 - k), rounded up"""
+    if ripple_end >= abs(ripple_start):
+        return 0
+    if not 0 < share < 1:
+        raise ValueError(f"the loop's share per half period must lie between 0 and 1, got {share!r}")
+    return math.ceil(math.log(ripple_end / abs(ripple_start)) / math.log(1 - share))
+
+
+def ripple_residual_offset(vos_int, vi, a_int):
+    """r = |Vos_int + vi / A_int|: the loop settles where the sense charge cancels the integrator's input error"""
+    return abs(vos_int + vi / a_int)
+
+
+def ripple_residual_injection(dq, cs):
+    """r = dq / (2 Cs): a charge mismatch dq at every edge of chop_rrl, cancelled by sense charge"""
+    return abs(dq) / (2 * cs)
+
+
+def pelgrom_sigma(a_vt, area_um2):
+    """sigma(dVt) = A_vt / sqrt(W L) of one device"""
+    return a_vt / math.sqrt(area_um2)
+
+
+def pair_offset_sigma(a_vt_pair, area_pair_um2, a_vt_load, area_load_um2, gm_ratio):
+    """sigma(Vos) = sqrt(2 sigma_pair^2 + 2 (gm_load / gm_pair)^2 sigma_load^2), areas a side"""
+    pair = pelgrom_sigma(a_vt_pair, area_pair_um2)
+    load = pelgrom_sigma(a_vt_load, area_load_um2)
+    return math.sqrt(2 * pair**2 + 2 * (gm_ratio * load) ** 2)
+
+
+def injection_mismatch(c_gate, a_vt, area_um2):
+    """dq = C_gate sigma(dVt) / sqrt(2): half the channel charge's mismatch of one switch reaches each side, two switches open at each edge"""
+    return c_gate * pelgrom_sigma(a_vt, area_um2) / math.sqrt(2)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """The ripple-reduction loop's block figures and device areas at one corner, in SI units."""
+
+    gm3: float
+    cs: float
+    cint: float
+    a_int: float
+    cgate_switch: float
+    gm_load: float
+    gm_int_pair: float
+    gm_int_fixed: float
+    gm_int_steered: float
+    gm_int_source: float
+    areas: dict
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if field.name == "areas":
+                continue
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"loop parameter {field.name} is not a positive finite number: {value!r}")
+        missing = [name for name in AREAS if name not in self.areas]
+        if missing:
+            raise ValueError(f"no area for {', '.join(missing)}")
+
+
+# devices whose mismatch the model counts: cell, instances that make one side
+AREAS = {
+    "stage1_pair": ("stage1", ("XMA1", "XMA2")),
+    "stage1_load": ("stage1", ("XMLA",)),
+    "int_pair": ("rrl_int", ("XMA1", "XMA2")),
+    "int_fixed": ("rrl_int", ("XMFA",)),
+    "int_steered": ("rrl_int", ("XMSA",)),
+    "int_source": ("rrl_int", ("XMPA",)),
+    "rrl_switch": ("chop_rrl", ("XNac",)),
+}
+
+
+def _length(text):
+    """A SPICE length such as 12.9u, in um."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u?)", text)
+    if not match:
+        raise ValueError(f"unreadable length {text!r}")
+    value = float(match.group(1))
+    return value if match.group(2) else value * 1e6
+
+
+def device_area(netlist, instances):
+    """W L in um2 of the named instances together, from their w= and l= in a cell's netlist."""
+    total = 0.0
+    for name in instances:
+        lines = [line for line in netlist.splitlines() if line.split()[:1] == [name]]
+        if len(lines) != 1:
+            raise ValueError(f"{len(lines)} instances named {name}, expected one")
+        sizes = dict(re.findall(r"\b([wl])=(\S+)", lines[0].split("$")[0]))
+        if set(sizes) != {"w", "l"}:
+            raise ValueError(f"{name} has no w= and l=")
+        total += _length(sizes["w"]) * _length(sizes["l"])
+    return total
+
+
+def cell_areas(read=None):
+    """Every area of AREAS from the cells' schematics."""
+    read = read or (lambda cell: kit.cell_path(cell).read_text())
+    texts = {}
+    areas = {}
+    for key, (cell, instances) in AREAS.items():
+        if cell not in texts:
+            texts[cell] = read(cell)
+        areas[key] = device_area(texts[cell], instances)
+    return areas
+
+
+def loop_figures(p, loop, ready_periods, f_chop=F_CHOP):
+    """The ripple-reduction loop's share, time constant, ready time and ripple floors at one corner."""
+    period = 1 / f_chop
+    beta = feedback_factor(p.cin, p.cfb, p.cp)
+    omega_c = crossover(p.gm1, p.cm, beta)
+    share = loop_share(loop.gm3, loop.cs, loop.cint, beta, p.gm1, omega_c, period)
+    areas = loop.areas
+    sigma_vos1 = pair_offset_sigma(A_VT_PMOS, areas["stage1_pair"], A_VT_NMOS, areas["stage1_load"], loop.gm_load / p.gm1)
+    start = ripple_settled(READY_SIGMAS * sigma_vos1, beta, omega_c, period)
+    needed = half_periods_to(start, share, READY_RIPPLE)
+    # the first half period after release is spent in reset
+    at_ready = ripple_after(start, share, 2 * ready_periods - 1)
+    vi = p.gm1 * READY_SIGMAS * sigma_vos1 / loop.gm3
+    terms = {
+        "fixed": (loop.gm_int_fixed, A_VT_NMOS, areas["int_fixed"]),
+        "steered": (loop.gm_int_steered, A_VT_NMOS, areas["int_steered"]),
+        "source": (loop.gm_int_source, A_VT_PMOS, areas["int_source"]),
+    }
+    sigma_int = math.sqrt(
+        2 * pelgrom_sigma(A_VT_PMOS, areas["int_pair"]) ** 2
+        + sum(2 * (gm / loop.gm_int_pair * pelgrom_sigma(a_vt, area)) ** 2 for gm, a_vt, area in terms.values())
+    )
+    dq = injection_mismatch(loop.cgate_switch / 2, A_VT_NMOS, areas["rrl_switch"])
+    return {
+        "k_rrl": share,
+        "tau_rrl_us": loop_time_constant(share, period) * 1e6,
+        "vos1_sigma_mv": sigma_vos1 * 1e3,
+        "ripple_start_mv": start * 1e3,
+        "ready_periods_needed": math.ceil((needed + 1) / 2),
+        "ripple_ready_mv": at_ready * 1e3,
+        "vi_4sigma_mv": vi * 1e3,
+        "vos_int_sigma_mv": sigma_int * 1e3,
+        "ripple_int_3sigma_mv": ripple_residual_offset(3 * sigma_int, vi, loop.a_int) * 1e3,
+        "ripple_injection_3sigma_mv": ripple_residual_injection(3 * dq, loop.cs) * 1e3,
+    }
 
 
 # linearity
@@ -320,7 +501,7 @@ def simulate(header, netlist, folder, temp_c, runner=None):
 def gather(folder, temp_c):
     """Parameters from the logs and the noise file of a finished set of block runs."""
     folder = Path(folder)
-    logs = {deck: (folder / deck / "run.log").read_text() for deck in DECKS}
+    logs = {deck: (folder / deck / "run.log").read_text() for deck in AMPLIFIER_DECKS}
     s1 = read_figures(logs["stage1"], ["gm1_us", "cgate_ff", "unbalance_na", "a1"])
     cap = read_figures(logs["capnet"], ["xdc_mv", "r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf"])
     if abs(cap["xdc_mv"]) > SUMMING_LEVEL_MV:
@@ -344,6 +525,30 @@ def gather(folder, temp_c):
         a2=s2["a2"],
         noise_freq=spectrum["frequency"],
         noise_density=spectrum["inoise_spectrum"],
+    )
+
+
+def gather_loop(folder, read=None):
+    """The ripple-reduction loop's figures from the rrl and stage1 logs, with the cells' device areas."""
+    folder = Path(folder)
+    rrl = read_figures(
+        (folder / "rrl" / "run.log").read_text(),
+        ["gm3_us", "cs_pf", "cgate_switch_ff", "cint_pf", "a_int",
+         "gm_int_pair_us", "gm_int_fixed_us", "gm_int_steered_us", "gm_int_source_us"],
+    )
+    s1 = read_figures((folder / "stage1" / "run.log").read_text(), ["gm_load_us"])
+    return Loop(
+        gm3=rrl["gm3_us"] * 1e-6,
+        cs=rrl["cs_pf"] * 1e-12,
+        cint=rrl["cint_pf"] * 1e-12,
+        a_int=rrl["a_int"],
+        cgate_switch=rrl["cgate_switch_ff"] * 1e-15,
+        gm_load=s1["gm_load_us"] * 1e-6,
+        gm_int_pair=rrl["gm_int_pair_us"] * 1e-6,
+        gm_int_fixed=rrl["gm_int_fixed_us"] * 1e-6,
+        gm_int_steered=rrl["gm_int_steered_us"] * 1e-6,
+        gm_int_source=rrl["gm_int_source_us"] * 1e-6,
+        areas=cell_areas(read),
     )
 
 
@@ -376,8 +581,10 @@ def main(argv=None):
         return 1
     try:
         parameters = simulate(header, netlist, run_dir / "blocks", temp_c)
+        loop = gather_loop(run_dir / "blocks")
         transistor = held.run("benches/noise.sp", "noise", header, netlist, run_dir / "transistor")
         result = figures(parameters, transistor["vn_nv"] * 1e-9)
+        result.update(loop_figures(parameters, loop, post.rtl_parameter("READY_PERIODS")))
     except (OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,25 @@ import numpy as np
 
 from . import measure
 
+ROOT = Path(__file__).resolve().parent.parent
+
 GAIN = 32.0
 PERIODS = 10
 FCHOP_PERIODS_SUPPLY = 5
 EDGE_TOLERANCE = 1e-3
 EDGE_GUARD = 50e-9
+
+
+def rtl_parameter(name, text=None):
+    """An integer parameter's default in chop_ctrl's RTL, which sets the benches' ready time."""
+    if text is None:
+        text = (ROOT / "rtl" / "chop_ctrl.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\S+?)\s*[,)]", text)
+    if len(found) != 1:
+        raise ValueError(f"chop_ctrl's RTL sets {name} {len(found)} times, expected once")
+    if not found[0].isdigit() or int(found[0]) < 1:
+        raise ValueError(f"chop_ctrl's {name} is {found[0]!r}, not a whole number of periods")
+    return int(found[0])
 
 
 def corner_vdd():
@@ -56,6 +70,32 @@ def held_output(folder):
     return {"vod_mv": abs(float(match.group(1))) * 1e3}
 
 
+def ready_time(data, falls, ready_periods=None):
+    """Where chop_ctrl would raise ready: the ready_periods-th start of phase 1 after settle falls.
+
+    The benches that drive settle from a source stand in for chop_ctrl, which
+    raises ready on a falling clock edge ready_periods periods after settle's.
+    """
+    if ready_periods is None:
+        ready_periods = rtl_parameter("READY_PERIODS")
+    settle = data["v(settle)"]
+    if settle.max() - settle.min() < 0.5:
+        raise ValueError("settle never switches")
+    release = measure.clock_edges(data["time"], settle, 0.5 * (settle.max() + settle.min()), "falling")[-1]
+    later = falls[falls > release]
+    if len(later) < ready_periods:
+        raise ValueError(f"the record ends {len(later)} periods after settle's release, before ready")
+    return release, later[ready_periods - 1]
+
+
+def window_after(t, edges, periods, ready):
+    """The last whole periods' window, which must start at ready or later."""
+    start, stop = measure.period_window(t, edges, periods)
+    if start < ready - EDGE_GUARD:
+        raise ValueError(f"the {periods}-period window starts at {start * 1e6:.1f} us, before ready at {ready * 1e6:.1f} us")
+    return start, stop
+
+
 def clock_edges_all(data):
     """Every clock edge, rising and falling, in time order."""
     clk = data["v(clk)"]
@@ -72,25 +112,27 @@ def steps(folder, positive, negative, extra=()):
     result = []
     for name in (positive, negative):
         data = measure.read_wrdata(
-            Path(folder) / name, ["v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", *extra]
+            Path(folder) / name, ["v(clk)", "v(settle)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", *extra]
         )
         t = data["time"]
         edges = falling_edges(data)
+        _, ready = ready_time(data, edges)
+        start, stop = window_after(t, edges, PERIODS, ready)
         out = data["v(outp)"] - data["v(outn)"]
         average = measure.period_average(t, out, edges, PERIODS)
         inp = measure.period_average(t, data["v(inp)"] - data["v(inn)"], edges, PERIODS)
         common = measure.period_average(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), edges, PERIODS)
         others = {column: measure.period_average(t, data[column], edges, PERIODS) for column in extra}
-        start, stop = measure.period_window(t, edges, PERIODS)
         window = clock_edges_all(data)
         window = window[(window >= start - 1e-12) & (window <= stop + 1e-12)]
         settle = measure.edge_settling(t, out, window, EDGE_TOLERANCE, EDGE_GUARD)
-        result.append((average, inp, common, others, settle))
+        ripple = measure.tone_amplitude(t, out, edges, PERIODS)
+        result.append((average, inp, common, others, settle, ripple))
     return result
 
 
 def gain(folder):
-    (out_p, in_p, cm_p, bridge_p, settle_p), (out_n, in_n, cm_n, bridge_n, settle_n) = steps(
+    (out_p, in_p, cm_p, bridge_p, settle_p, ripple_p), (out_n, in_n, cm_n, bridge_n, settle_n, _) = steps(
         folder, "gain_pos.txt", "gain_neg.txt", extra=("v(bp)", "v(bn)")
     )
     if in_p <= 0 or in_n >= 0:
@@ -106,11 +148,12 @@ def gain(folder):
         "gain_bridge": (out_p - out_n) / (open_p - open_n),
         "vocm_err_mv": abs(cm_err) * 1e3,
         "t_edge_us": max(settle_p, settle_n) * 1e6,
+        "ripple_mv": ripple_p * 1e3,
     }
 
 
 def fullscale(folder):
-    (out_p, in_p, _, _, _), (out_n, in_n, _, _, _) = steps(folder, "full_pos.txt", "full_neg.txt")
+    (out_p, in_p, _, _, _, _), (out_n, in_n, _, _, _, _) = steps(folder, "full_pos.txt", "full_neg.txt")
     if in_p <= 0 or in_n >= 0:
         raise ValueError(f"bridge inputs have the wrong signs ({in_p}, {in_n})")
     errors = {"pos": out_p / (GAIN * in_p) - 1, "neg": out_n / (GAIN * in_n) - 1}
@@ -118,32 +161,75 @@ def fullscale(folder):
     return {"err_pct": abs(worst) * 100}
 
 
-def phase_end_difference(t, out, clk, falls):
-    """Largest |end of phase 1 - end of the phase 2 that follows| over the last PERIODS periods."""
+def phase_end_pairs(t, out, clk, falls):
+    """(time, end of phase 1 - end of the phase 2 that follows) for every whole period, read at phase 2's end."""
     rises = measure.clock_edges(t, clk, 0.5 * (clk.max() + clk.min()), "rising")
     phase1, phase2 = measure.phase_end_values(t, out, rises, falls, EDGE_GUARD)
     kept_rises = rises[rises - EDGE_GUARD >= t[0]]
     kept_falls = falls[falls - EDGE_GUARD >= t[0]]
-    pairs = [
-        (phase1[i], phase2[j])
-        for i, rise in enumerate(kept_rises)
-        for j in np.nonzero(kept_falls > rise)[0][:1]
-    ]
-    if len(pairs) < PERIODS:
-        raise ValueError(f"only {len(pairs)} whole periods to compare phase ends over")
-    return max(abs(first - second) for first, second in pairs[-PERIODS:])
+    pairs = []
+    for i, rise in enumerate(kept_rises):
+        later = np.nonzero(kept_falls > rise)[0]
+        if len(later):
+            pairs.append((kept_falls[later[0]], phase1[i] - phase2[later[0]]))
+    return np.array([time for time, _ in pairs]), np.array([value for _, value in pairs])
+
+
+def phase_end_difference(t, out, clk, falls, ready=None):
+    """Largest |end of phase 1 - end of the phase 2 that follows| over the last PERIODS periods, all after ready."""
+    times, differences = phase_end_pairs(t, out, clk, falls)
+    if len(differences) < PERIODS:
+        raise ValueError(f"only {len(differences)} whole periods to compare phase ends over")
+    if ready is not None:
+        first = times[-PERIODS] - np.median(np.diff(falls))
+        if first < ready - EDGE_GUARD:
+            raise ValueError(f"the phase ends compared start at {first * 1e6:.1f} us, before ready at {ready * 1e6:.1f} us")
+    return float(np.abs(differences[-PERIODS:]).max())
+
+
+RECOVERY_BOUND = 1e-3
+
+
+def recovery(folder):
+    """Time after a full-scale step of the bridge until the phase ends agree within 1 mV again."""
+    data = measure.read_wrdata(
+        Path(folder) / "recovery.txt",
+        ["v(clk)", "v(settle)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.vip)", "v(xdut.vin)"],
+    )
+    t = data["time"]
+    edges = falling_edges(data)
+    _, ready = ready_time(data, edges)
+    vin = data["v(inp)"] - data["v(inn)"]
+    moved = np.flatnonzero(np.abs(vin - vin[0]) > 0.5 * (vin.max() - vin.min()))
+    if vin.max() - vin.min() < 5e-3 or not len(moved):
+        raise ValueError("the input never steps")
+    step = t[moved[0]]
+    if step < ready:
+        raise ValueError(f"the step at {step * 1e6:.1f} us comes before ready at {ready * 1e6:.1f} us")
+    out = data["v(outp)"] - data["v(outn)"]
+    times, differences = phase_end_pairs(t, out, data["v(clk)"], edges)
+    before = np.abs(differences[(times > ready) & (times < step)])
+    if not len(before):
+        raise ValueError("no whole period between ready and the step")
+    vi = data["v(xdut.vip)"] - data["v(xdut.vin)"]
+    return {
+        "t_recover_us": measure.recovery_time(times, differences, RECOVERY_BOUND, step) * 1e6,
+        "phase_diff_before_mv": before.max() * 1e3,
+        "phase_diff_peak_mv": np.abs(differences[times > step]).max() * 1e3,
+        "vi_peak_mv": np.abs(vi[t > step] - np.interp(step, t, vi)).max() * 1e3,
+    }
 
 
 def offset(folder):
     data = measure.read_wrdata(
-        Path(folder) / "offset.txt", ["v(clk)", "v(settle)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)"]
+        Path(folder) / "offset.txt",
+        ["v(clk)", "v(settle)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.vip)", "v(xdut.vin)"],
     )
     t = data["time"]
     edges = falling_edges(data)
     out = data["v(outp)"] - data["v(outn)"]
-    start, _ = measure.period_window(t, edges, PERIODS)
-    settle = data["v(settle)"]
-    release = measure.clock_edges(t, settle, 0.5 * (settle.max() + settle.min()), "falling")[-1]
+    release, ready = ready_time(data, edges)
+    start, _ = window_after(t, edges, PERIODS, ready)
     released = t >= release
     half = corner_vdd() / 2
     excursion = max(np.abs(data["v(outp)"][released] - half).max(), np.abs(data["v(outn)"][released] - half).max())
@@ -152,16 +238,19 @@ def offset(folder):
         "xdiff_uv": measure.period_average(t, data["v(xdut.xp)"] - data["v(xdut.xn)"], edges, PERIODS) * 1e6,
         "excursion_mv": excursion * 1e3,
         "ripple_mv": measure.tone_amplitude(t, out, edges, PERIODS) * 1e3,
-        "phase_diff_mv": phase_end_difference(t, out, data["v(clk)"], edges) * 1e3,
+        "phase_diff_mv": phase_end_difference(t, out, data["v(clk)"], edges, ready) * 1e3,
         "vocm_err_mv": abs(measure.period_average(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), edges, PERIODS) - half) * 1e3,
+        "vi_mv": measure.period_average(t, data["v(xdut.vip)"] - data["v(xdut.vin)"], edges, PERIODS) * 1e3,
         "average_from_us": start * 1e6,
     }
 
 
 def supply(folder):
-    data = measure.read_wrdata(Path(folder) / "supply.txt", ["v(clk)", "i(vdd)", "i(vddd)"])
+    data = measure.read_wrdata(Path(folder) / "supply.txt", ["v(clk)", "v(settle)", "i(vdd)", "i(vddd)"])
     t = data["time"]
     edges = falling_edges(data)
+    _, ready = ready_time(data, edges)
+    window_after(t, edges, FCHOP_PERIODS_SUPPLY, ready)
     total = -(data["i(vdd)"] + data["i(vddd)"])
     return {"idd_ua": measure.period_average(t, total, edges, FCHOP_PERIODS_SUPPLY) * 1e6}
 
@@ -205,10 +294,11 @@ def startup(folder):
     bad = np.nonzero(~good)[0]
     t_settled = ends[bad[-1] + 1] if len(bad) else ends[0]
 
-    # phase ends over ten periods after release (R1)
-    phase_diff = phase_end_difference(t, out, data["v(clk)"], edges)
+    # phase ends over ten periods after ready (R1)
+    phase_diff = phase_end_difference(t, out, data["v(clk)"], edges, ready_rise)
 
-    # input common mode against vcmi after release
+    # input common mode against vcmi after ready
+    window_after(t, edges, PERIODS, ready_rise)
     xcm = 0.5 * (data["v(xdut.xp)"] + data["v(xdut.xn)"]) - data["v(xdut.vcmi)"]
     xcm_dev = abs(measure.period_average(t, xcm, edges, PERIODS))
     return {
@@ -247,6 +337,7 @@ BENCHES = {
     "fullscale": fullscale,
     "offset": offset,
     "ripple": offset,
+    "recovery": recovery,
     "supply": supply,
     "startup": startup,
     "noise": noise,

@@ -1,5 +1,5 @@
 chopper gate loads: charge into each phase net over a full swing
-*cells: chop_in chop_fb chop_mid
+*cells: chop_in chop_fb chop_mid chop_rrl
 .csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
@@ -26,6 +26,14 @@ Cmc mc 0 2p
 Cmd md 0 2p
 Rmc mc ma 1g
 Rmd md mb 1g
+* chop_rrl's capacitor side is inside the cell, behind its sense capacitors.
+* Its ph1 starts high and falls at 1 us instead, so that side has a DC path and
+* the operating point converges.
+Vra ra 0 {vdd/2}
+Vrb rb 0 {vdd/2}
+Vri ri 0 1.1
+Vrj rj 0 1.1
+Xrrl ra rb ri rj g_rrl1 g_rrl1b g_rrl2 g_rrl2b vdd 0 chop_rrl
 
 * gates: ph1 rises at 1 us, ph1b falls at 3 us, ph2 rises at 5 us, ph2b falls at 7 us
 .param edge=2n
@@ -41,11 +49,15 @@ Vmd1 g_md1 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 Vmd1b g_md1b 0 pwl(0 {vdd} 3u {vdd} {3u+edge} 0)
 Vmd2 g_md2 0 pwl(0 0 5u 0 {5u+edge} {vdd})
 Vmd2b g_md2b 0 pwl(0 {vdd} 7u {vdd} {7u+edge} 0)
+Vrrl1 g_rrl1 0 pwl(0 {vdd} 1u {vdd} {1u+edge} 0)
+Vrrl1b g_rrl1b 0 pwl(0 {vdd} 3u {vdd} {3u+edge} 0)
+Vrrl2 g_rrl2 0 pwl(0 0 5u 0 {5u+edge} {vdd})
+Vrrl2b g_rrl2b 0 pwl(0 {vdd} 7u {vdd} {7u+edge} 0)
 
 .options method=gear reltol=1e-4
 .control
 tran 0.1n 8u
-foreach ch in fb md
+foreach ch in fb md rrl
   meas tran q1 integ i(v{$ch}1) from=0.9u to=1.9u
   meas tran q1b integ i(v{$ch}1b) from=2.9u to=3.9u
   meas tran q2 integ i(v{$ch}2) from=4.9u to=5.9u

@@ -1,5 +1,5 @@
-clkgen block bench: non-overlap, phase lengths, current, settle, hold and rail excursion
-*cells: clkgen chop_in chop_fb chop_mid
+clkgen block bench: non-overlap, phase lengths, current, settle, hold, integrator reset, power-up and rail excursion
+*cells: clkgen chop_in chop_fb chop_mid chop_rrl
 .csparam vdd={vdd}
 .csparam vddd={vddd}
 
@@ -10,13 +10,16 @@ Vddd vddd 0 {vddd}
 * clock and controls at vddd level
 Vclk clksrc 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
 Rclk clksrc clk 1k
-Ven ensrc 0 pwl(0 {vddd} 185u {vddd} 185.01u 0)
+Ven ensrc 0 pwl(0 {vddd} 205u {vddd} 205.01u 0)
 Ren ensrc chop_en 1k
-Vset setsrc 0 pwl(0 0 125u 0 125.01u {vddd} 165u {vddd} 165.01u 0)
+* settle falls 10 ns after clk does, as chop_ctrl's register releases it
+Vset setsrc 0 pwl(0 0 145u 0 145.01u {vddd} 180.01u {vddd} 180.02u 0)
 Rset setsrc settle 1k
+Vrrl rrlsrc 0 pwl(0 0 4u 0 4.01u {vddd} 113u {vddd} 113.01u 0 116u 0 116.01u {vddd})
+Rrrl rrlsrc rrl_en 1k
 
-Xclk vdd 0 vddd clk chop_en settle in1 in1b in2 in2b fb1 fb1b fb2 fb2b
-+ md1 md1b md2 md2b st stb clkgen
+Xclk vdd 0 vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b
++ md1 md1b md2 md2b st stb rst rstb clkgen
 
 * chopper loads
 Vina ina 0 {vdd/2+2.5m}
@@ -34,6 +37,11 @@ Vmdb mdb 0 0.9
 Xmd mda mdb mdc mdd md1 md1b md2 md2b vdd 0 chop_mid
 Cmdc mdc 0 2p
 Cmdd mdd 0 2p
+Vrra rra 0 {vdd/2}
+Vrrb rrb 0 {vdd/2}
+Vrri rri 0 {vdd/3}
+Vrrj rrj 0 {vdd/3}
+Xrrl rra rrb rri rrj md1 md1b md2 md2b vdd 0 chop_rrl
 
 * wire load estimates, as in towchop
 CWI1 in1 0 60f
@@ -49,9 +57,25 @@ CWM1B md1b 0 80f
 CWM2 md2 0 80f
 CWM2B md2b 0 80f
 
-* settle switch gates
+* settle switch gates, integrator reset switches and their wire
 Cst st 0 0.5p
 Cstb stb 0 0.5p
+Crst rst 0 160f
+Crstb rstb 0 160f
+
+* power-up: a second clkgen whose supplies ramp from zero with settle high.
+* chop_en and rrl_en are high as well, so only settle holds the reset.
+Vddpu vddpu 0 pwl(0 0 10u {vdd})
+Vdddpu vdddpu 0 pwl(0 0 10u {vddd})
+Bclkpu clkpusrc 0 v=v(clksrc)*v(vdddpu)/{vddd}
+Rclkpu clkpusrc clkpu 1k
+Rsetpu vdddpu settlepu 1k
+Renpu vdddpu chop_enpu 1k
+Rrrlpu vdddpu rrl_enpu 1k
+Xpu vddpu 0 vdddpu clkpu chop_enpu settlepu rrl_enpu in1pu in1bpu in2pu in2bpu fb1pu fb1bpu fb2pu fb2bpu
++ md1pu md1bpu md2pu md2bpu stpu stbpu rstpu rstbpu clkgen
+Crstpu rstpu 0 160f
+Crstbpu rstbpu 0 160f
 
 * The hint is the clk-low, settle-low state, which the operating point has anyway.
 * Without it ngspice needs gmin stepping to get through the non-overlap loop.
@@ -59,10 +83,14 @@ Cstb stb 0 0.5p
 + v(xclk.p1n)={vdd} v(xclk.p2n)=0 v(xclk.d1)={vdd} v(xclk.d2)=0
 
 .options method=gear reltol=1e-4
-.tran 2n 230u
+.tran 2n 250u
 
 .control
 save i(vdd) i(vddd)
+save v(clk) v(settle) v(chop_en) v(rrl_en) v(rst) v(rstb) v(vddpu) v(rstpu) v(rstbpu)
+save v(xclk.enb) v(xclk.run) v(xclk.mset) v(xclk.mb) v(xclk.m) v(xclk.sset) v(xclk.shold) v(xclk.rstd) v(xclk.rstdb)
+save v(xclk.xrung.mid) v(xclk.xrun.mid) v(xclk.xmset.mid) v(xclk.xmst.mid) v(xclk.xsset.mid) v(xclk.xshold.mid) v(xclk.xslv.mid)
+save v(xclk.rq) v(xclk.rqb) v(xclk.rsti) v(xclk.rstbi) v(xclk.xlsrst.ta) v(xclk.xlsrst.tb)
 save v(in1) v(in1b) v(in2) v(in2b) v(fb1) v(fb1b) v(fb2) v(fb2b) v(md1) v(md1b) v(md2) v(md2b) v(st) v(stb)
 save v(xclk.q) v(xclk.qb) v(xclk.sq) v(xclk.sqb) v(xclk.sti) v(xclk.stbi) v(xclk.p1n) v(xclk.p2n)
 save v(xclk.c11) v(xclk.c12) v(xclk.c21) v(xclk.c22) v(xclk.d1) v(xclk.d1b) v(xclk.d2) v(xclk.d2b)
@@ -184,11 +212,11 @@ if iddd = -1
 end
 let supply_ua = -(idd + iddd)*1e6
 
-* levels during settle (127u to 163u) and hold (191u to 229u)
+* levels during settle (147u to 178u) and hold (211u to 249u)
 let settle_ok = 1
 foreach sig in1 in2 fb1 fb2 stb
   let m = -1
-  meas tran m max v({$sig}) from=127u to=163u
+  meas tran m max v({$sig}) from=147u to=178u
   if m = -1
     let failed = failed + 1
   end
@@ -198,7 +226,7 @@ foreach sig in1 in2 fb1 fb2 stb
 end
 foreach sig in1b in2b fb1b fb2b st
   let m = -1
-  meas tran m min v({$sig}) from=127u to=163u
+  meas tran m min v({$sig}) from=147u to=178u
   if m = -1
     let failed = failed + 1
   end
@@ -208,7 +236,7 @@ foreach sig in1b in2b fb1b fb2b st
 end
 foreach sig md1 md2
   let m = -1
-  meas tran m pp v({$sig}) from=127u to=163u
+  meas tran m pp v({$sig}) from=147u to=178u
   if m = -1
     let failed = failed + 1
   end
@@ -220,7 +248,7 @@ end
 let held_ok = 1
 foreach sig in1 fb1 md1 in2b fb2b md2b
   let m = -1
-  meas tran m min v({$sig}) from=191u to=229u
+  meas tran m min v({$sig}) from=211u to=249u
   if m = -1
     let failed = failed + 1
   end
@@ -230,7 +258,7 @@ foreach sig in1 fb1 md1 in2b fb2b md2b
 end
 foreach sig in1b fb1b md1b in2 fb2 md2
   let m = -1
-  meas tran m max v({$sig}) from=191u to=229u
+  meas tran m max v({$sig}) from=211u to=249u
   if m = -1
     let failed = failed + 1
   end
@@ -238,6 +266,189 @@ foreach sig in1b fb1b md1b in2 fb2 md2
     let held_ok = 0
   end
 end
+
+* integrator reset
+* rst must rise within 100 ns of rrl_en falling (113u, clk high), settle
+* rising (145u) and chop_en falling (205u).
+let dhalf = vddd/2
+let rst_ok = 1
+let at = vector(3)
+let at[0] = 113u
+let at[1] = 145u
+let at[2] = 205u
+let k = 0
+foreach ev rrl_en settle chop_en
+  let from = at[$&k] - 0.1u
+  let to = at[$&k] + 1u
+  let m = -1
+  meas tran m when v($ev)=$&dhalf cross=1 from=$&from to=$&to
+  if m < 0
+    let failed = failed + 1
+  end
+  let tin = m
+  let m = -1
+  meas tran m when v(rst)=$&half cross=1 from=$&from to=$&to
+  if m < 0
+    let failed = failed + 1
+  end
+  let delay_ns = (m - tin)*1e9
+  if delay_ns > 100
+    let rst_ok = 0
+  end
+  echo "rst_after_{$ev}_ns = $&delay_ns"
+  let k = k + 1
+end
+
+* rst must fall only at the rising clk edge that follows rrl_en rising (4u, then
+* 116u with clk high) and settle falling (180u). The first fall after each
+* event is timed from that edge.
+let m = -1
+meas tran m when v(settle)=$&dhalf fall=1 from=179u to=181u
+if m < 0
+  let failed = failed + 1
+end
+let settle_fall = m
+let at[0] = 4u
+let at[1] = 116u
+let at[2] = settle_fall
+let next = vector(3)
+let next[0] = 10u
+let next[1] = 130u
+let next[2] = 190u
+let after_clk_max = 0
+let fall = vector(3)
+foreach k 0 1 2
+  let from = at[$k]
+  let to = next[$k] + 1u
+  let m = -1
+  meas tran m when v(rst)=$&half fall=1 from=$&from to=$&to
+  if m < 0
+    let failed = failed + 1
+  end
+  let fall[$k] = m
+  let from = next[$k] - 1u
+  let m = -1
+  meas tran m when v(clk)=$&dhalf rise=1 from=$&from to=$&to
+  if m < 0
+    let failed = failed + 1
+  end
+  let after_clk = fall[$k] - m
+  if after_clk < 0
+    let rst_ok = 0
+  end
+  if after_clk > 100n
+    let rst_ok = 0
+  end
+  if after_clk > after_clk_max
+    let after_clk_max = after_clk
+  end
+end
+let settle_to_rst_us = (fall[2] - settle_fall)*1e6
+let after_clk_ns = after_clk_max*1e9
+echo "settle_to_rst_us = $&settle_to_rst_us"
+echo "rst_fall_after_clk_max_ns = $&after_clk_ns"
+
+* rst and rstb hold their levels between the events
+let hi_from = vector(4)
+let hi_to = vector(4)
+let hi_from[0] = 0.5u
+let hi_to[0] = 9.9u
+let hi_from[1] = 113.2u
+let hi_to[1] = 129.9u
+let hi_from[2] = 145.2u
+let hi_to[2] = 189.9u
+let hi_from[3] = 205.2u
+let hi_to[3] = 249u
+let lo_from = vector(3)
+let lo_to = vector(3)
+let lo_from[0] = 10.2u
+let lo_to[0] = 112.9u
+let lo_from[1] = 130.2u
+let lo_to[1] = 144.9u
+let lo_from[2] = 190.2u
+let lo_to[2] = 204.9u
+foreach k 0 1 2 3
+  let from = hi_from[$k]
+  let to = hi_to[$k]
+  let m = -1
+  meas tran m min v(rst) from=$&from to=$&to
+  if m = -1
+    let failed = failed + 1
+  end
+  if m < vhigh
+    let rst_ok = 0
+  end
+  let m = -1
+  meas tran m max v(rstb) from=$&from to=$&to
+  if m = -1
+    let failed = failed + 1
+  end
+  if m > vlow
+    let rst_ok = 0
+  end
+end
+foreach k 0 1 2
+  let from = lo_from[$k]
+  let to = lo_to[$k]
+  let m = -1
+  meas tran m max v(rst) from=$&from to=$&to
+  if m = -1
+    let failed = failed + 1
+  end
+  if m > vlow
+    let rst_ok = 0
+  end
+  let m = -1
+  meas tran m min v(rstb) from=$&from to=$&to
+  if m = -1
+    let failed = failed + 1
+  end
+  if m < vhigh
+    let rst_ok = 0
+  end
+end
+
+* rst edges, 10 to 90 %, at settle's rise and at the release after it
+let edge_max = 0
+let edge_min = 1
+foreach sig rst rstb
+  foreach at 145u 190u
+    let m = -1
+    meas tran m trig v($sig) val=$&vlow cross=1 td=$at targ v($sig) val=$&vhigh cross=1 td=$at
+    if m = -1
+      let failed = failed + 1
+    end
+    let m = abs(m)
+    if m > edge_max
+      let edge_max = m
+    end
+    if m < edge_min
+      let edge_min = m
+    end
+  end
+end
+let edge_min_ns = edge_min*1e9
+let edge_max_ns = edge_max*1e9
+echo "rst_edge_min_ns = $&edge_min_ns"
+echo "rst_edge_max_ns = $&edge_max_ns"
+echo "rst_pass = $&rst_ok"
+
+* power-up: the ramped copy's rst and rstb as fractions of its vdd, once that
+* is above 1 V, over the whole run with settle high
+let on = v(vddpu) gt 1
+let scale = v(vddpu)*on + (1 - on)
+let rst_ramp_min = vecmin(v(rstpu)/scale*on + (1 - on))
+let rstb_ramp_max = vecmax(v(rstbpu)/scale*on)
+echo "rst_ramp_min = $&rst_ramp_min"
+echo "rstb_ramp_max = $&rstb_ramp_max"
+let ramp_ok = 1
+if rst_ramp_min < 0.9
+  let ramp_ok = 0
+end
+if rstb_ramp_max > 0.1
+  let ramp_ok = 0
+end
+echo "ramp_pass = $&ramp_ok"
 
 * how far any clkgen node or chopper gate leaves its rails, vddd for the gating nodes
 let rail_limit = 0.3
@@ -254,10 +465,11 @@ set nodes = ( $nodes xclk.xdl12.sn xclk.xdl12.sp xclk.xdl21.sn xclk.xdl21.sp xcl
 set nodes = ( $nodes xclk.xnor1.mid xclk.xnor2.mid xclk.xin1g.mid xclk.xin1bg.mid xclk.xin2g.mid xclk.xin2bg.mid )
 set nodes = ( $nodes xclk.xfb1g.mid xclk.xfb1bg.mid xclk.xfb2g.mid xclk.xfb2bg.mid xclk.xmd1g.mid xclk.xmd1bg.mid )
 set nodes = ( $nodes xclk.xmd2g.mid xclk.xmd2bg.mid )
+set nodes = ( $nodes rst rstb xclk.rq xclk.rqb xclk.rsti xclk.rstbi xclk.xlsrst.ta xclk.xlsrst.tb )
 let top = vdd
 foreach node $nodes
   let m = -1
-  meas tran m max v($node) from=1u to=229u
+  meas tran m max v($node) from=1u to=249u
   if m = -1
     let failed = failed + 1
   end
@@ -266,7 +478,7 @@ foreach node $nodes
     set rail_worst = $node
   end
   let m = 1000
-  meas tran m min v($node) from=1u to=229u
+  meas tran m min v($node) from=1u to=249u
   if m = 1000
     let failed = failed + 1
   end
@@ -276,10 +488,12 @@ foreach node $nodes
   end
 end
 set nodes = ( xclk.clkgb xclk.clkg xclk.settleb xclk.settled xclk.xgate.mid )
+set nodes = ( $nodes xclk.enb xclk.run xclk.mset xclk.mb xclk.m xclk.sset xclk.shold xclk.rstd xclk.rstdb )
+set nodes = ( $nodes xclk.xrung.mid xclk.xrun.mid xclk.xmset.mid xclk.xmst.mid xclk.xsset.mid xclk.xshold.mid xclk.xslv.mid )
 let top = vddd
 foreach node $nodes
   let m = -1
-  meas tran m max v($node) from=1u to=229u
+  meas tran m max v($node) from=1u to=249u
   if m = -1
     let failed = failed + 1
   end
@@ -288,7 +502,7 @@ foreach node $nodes
     set rail_worst = $node
   end
   let m = 1000
-  meas tran m min v($node) from=1u to=229u
+  meas tran m min v($node) from=1u to=249u
   if m = 1000
     let failed = failed + 1
   end

@@ -5,7 +5,7 @@ module chop_ctrl_tb;
 
     localparam int HALF_PERIOD = 10000;
     localparam int SETTLE_PERIODS = 8;
-    localparam int READY_PERIODS = 8;
+    localparam int READY_PERIODS = 10;
     localparam int SYNC_STAGES = 2;
     localparam int FULL_RUN = SETTLE_PERIODS + READY_PERIODS + 1;
     localparam int MAX_PERIODS = 2000;

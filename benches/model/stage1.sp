@@ -32,6 +32,12 @@ Vop2 o1p2 level 0
 Von2 o1n2 level 0
 X2 vdd 0 xp2 vcmi o1p2 o1n2 vbp vbpc vbnc ibias vcmfb stage1
 
+* copy 3: outputs held, the fixed loads' gate driven, for their transconductance
+Vbn3 vbn3 ibias dc 0 ac 0
+Vop3 o1p3 level 0
+Von3 o1n3 level 0
+X3 vdd 0 vcmi vcmi o1p3 o1n3 vbp vbpc vbnc vbn3 vcmfb stage1
+
 .control
 set num_threads=1
 op
@@ -45,6 +51,15 @@ let gm1_us = abs(real(i(von2) - i(vop2)))*1e6
 let cgate_ff = abs(imag(i(vinp2)))/(2*pi*10k)*1e15
 echo "gm1_us = $&gm1_us"
 echo "cgate_ff = $&cgate_ff"
+alter vinp2 acmag = 0
+alter vinp acmag = 0
+alter vbn3 acmag = 1
+ac lin 1 10k 10k
+let gm_load_us = abs(real(i(vop3) + i(von3)))/2*1e6
+echo "gm_load_us = $&gm_load_us"
+alter vbn3 acmag = 0
+alter vinp2 acmag = 1
+alter vinp acmag = 1
 
 ac lin 1 30 30
 let a1 = mag(v(o1p) - v(o1n))

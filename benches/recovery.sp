@@ -1,0 +1,43 @@
+towchop recovery: a full-scale step of the bridge while the loop runs
+.include cells/towchop.spice
+* rrl_en high, the product's default mode
+.param rrl=1
+* the step lands inside a phase 1, eleven periods after ready
+.param tstep=485u
+
+* supplies ramp from zero, so the run starts from a trivial operating point
+Vdd vdd 0 pwl(0 0 5u {vdd})
+Vddd vddd 0 pwl(0 0 5u {vddd})
+Ib vdd ibias 5u
+Rib vdd ibias 10meg
+
+* clock, enable and settle through 1 kohm
+Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
+Rclk clks clk 1k
+Ven ens 0 pwl(0 0 5u {vddd})
+Ren ens chop_en 1k
+Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
+Rset sets settle 1k
+Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
+Rrrl rrls rrl_en 1k
+
+* balanced bridge, +10 mV stepped in behind the inp arms
+R1 vdd inpb 5k
+R2 inpb 0 5k
+Vstep inpb inp pwl(0 0 {tstep} 0 {tstep+10n} 10m)
+R3 vdd inn 5k
+R4 inn 0 5k
+
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+CLp outp 0 2p
+CLn outn 0 2p
+
+.options method=gear reltol=1e-4 klu
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
+tran 100n 800u
+wrdata recovery.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
+.endc
+.end
