@@ -5,10 +5,10 @@ towchop recovery: a full-scale step of the bridge while the loop runs
 * the step lands inside a phase 1, eleven periods after ready
 .param tstep=485u
 
-* supplies ramp from zero, so the run starts from a trivial operating point
+* supplies and the bias current ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
-Ib vdd ibias 5u
+Ib vdd ibias pwl(0 0 5u 5u)
 Rib vdd ibias 10meg
 
 * clock, enable and settle through 1 kohm

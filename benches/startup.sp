@@ -34,12 +34,12 @@ Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 100n 650u
+tran 100n 480u
 wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

@@ -2,11 +2,11 @@ towchop supply current: chopping, bridge on its own source
 .include cells/towchop.spice
 * rrl_en high, the product's default mode
 .param rrl=1
-* supplies ramp from zero, so the run starts from a trivial operating point
+* supplies and the bias current ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
 Vbr vbr 0 pwl(0 0 5u {vdd})
-Ib vdd ibias 5u
+Ib vdd ibias pwl(0 0 5u 5u)
 Rib vdd ibias 10meg
 
 * clock, enable and settle through 1 kohm

@@ -1,5 +1,5 @@
-* clkgen: chopper clock, level shifters and non-overlapping drivers
-* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.4 uA mean at tt. clk, chop_en, settle, rrl_en at vddd levels; every output swings vdd.
+* clkgen: chopper clock, level shifters, non-overlapping drivers and the integrator reset
+* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.55 uA mean at tt. clk, chop_en, settle, rrl_en at vddd levels; every output swings vdd.
 * rst is high while settle is high, chop_en or rrl_en is low, and until the first rising clk edge after that ends.
 
 * gates
@@ -137,26 +137,29 @@ XCmd2b md2b vss cap_cmim w=5.14u l=5.14u $ as md1b
 * run is rrl_en and chop_en and not settle. The master (mb) is set by run while
 * clk is low and the slave (rstd) takes it over at clk's rising edge, so the
 * reset ends only at the start of a phase 2. Both are cleared at once while
-* run is low, so the reset itself never waits for clk.
+* run is low, so the reset itself never waits for clk. clk goes to the
+* keeper input of its gates, so no stack node floats while it switches.
 Xrung rrl_en chop_en enb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
 Xrun enb settle run vddd vss clkgen_nor wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
-Xmset clk mb mset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xmset mb clk mset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xmst run mset mb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xmsti mb m vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
-Xsset clk m sset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
+Xsset m clk sset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xshold sset rstd shold vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xslv run shold rstd vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung, also drives a level shifter nmos
 Xslvi rstd rstdb vddd vss clkgen_inv wn=1u wp=2u lenn=0.45u lenp=0.4u $ drives a level shifter nmos
 
 * reset level shifter and outputs, 160 fF each
-* Before vddd can drive the shifter, its latch would come up either way with
-* vdd. The small nmos on rq makes it come up in reset, and it only helps the
-* shifter afterwards.
+* Until vddd can drive the shifter, its latch comes up whichever way a close
+* race goes, and it went to run on a 10 us ramp. The capacitor from vdd lifts
+* rqb ahead of rq and the small nmos then holds rq low, so rst comes up high
+* on ramps of 10 us to 10 ms. Both only help the shifter afterwards.
 Xlsrst rstdb rstd rq rqb vdd vss clkgen_ls
+XCpu rqb vdd cap_cmim w=3.6u l=3.6u $ 20 fF, as much as the shifter's own cap on rqb
 XNpu rq rqb vss vss sg13_hv_nmos w=0.3u l=0.6u $ minimum, little channel charge on rq
 Xrsti rqb rsti vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
-Xrst rsti rst vdd vss clkgen_inv wn=0.3u wp=0.6u $ 5 to 10 ns edges into 160 fF
+Xrst rsti rst vdd vss clkgen_inv wn=0.3u lenn=1.2u wp=0.6u lenp=1u $ 7 to 10 ns edges into 160 fF at every corner
 Xrstbi rq rstbi vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
-Xrstb rstbi rstb vdd vss clkgen_inv wn=0.3u wp=0.6u $ 5 to 10 ns edges into 160 fF
+Xrstb rstbi rstb vdd vss clkgen_inv wn=0.3u lenn=1.2u wp=0.6u lenp=1u $ 7 to 10 ns edges into 160 fF at every corner
 
 .ends clkgen

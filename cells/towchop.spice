@@ -3,6 +3,8 @@
 .subckt towchop vdd vss vddd ibias clk chop_en settle rrl_en inp inn outp outn
 
 * clocks
+* rstb is left open. rrl_int's reset is NMOS only, and the inverters behind
+* rstb keep both sides of clkgen's reset level shifter equally loaded.
 Xclk vdd vss vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb clkgen
 
 * bias

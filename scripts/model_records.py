@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 
 from towchop import blocks, kit, model  # noqa: E402
 
-CELLS = ("bias", "capnet", "chop_in", "cmfb", "stage1", "stage2")
+CELLS = ("bias", "capnet", "chop_in", "cmfb", "stage1", "stage2", "chop_rrl", "rrl_int", "rrl_gm")
 SAMPLES = range(1, 9)
 TEMPS = (-40, 27, 105)
 TIMES = (0.0, 1e-3, 10e-3, 100e-3, 1.0)

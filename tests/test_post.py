@@ -272,8 +272,15 @@ def test_startup_ten_periods_after_release(tmp_path):
     t = time_grid(periods=20)
     write(tmp_path / "startup.txt", startup_record(t))
     early = post.startup(tmp_path)
-    write(tmp_path / "startup.txt", startup_record(t, release=9.25 * PERIOD))
+    write(tmp_path / "startup.txt", startup_record(t, release=8.25 * PERIOD))
     assert post.startup(tmp_path) == early
+
+
+def test_startup_window_before_release_fails(tmp_path):
+    t = time_grid(periods=20)
+    write(tmp_path / "startup.txt", startup_record(t, release=9.25 * PERIOD))
+    with pytest.raises(ValueError, match="before"):
+        post.startup(tmp_path)
 
 
 def test_startup_without_ready_fails(tmp_path):

@@ -88,11 +88,11 @@ def ready_time(data, falls, ready_periods=None):
     return release, later[ready_periods - 1]
 
 
-def window_after(t, edges, periods, ready):
+def window_after(t, edges, periods, ready, what="ready"):
     """The last whole periods' window, which must start at ready or later."""
     start, stop = measure.period_window(t, edges, periods)
     if start < ready - EDGE_GUARD:
-        raise ValueError(f"the {periods}-period window starts at {start * 1e6:.1f} us, before ready at {ready * 1e6:.1f} us")
+        raise ValueError(f"the {periods}-period window starts at {start * 1e6:.1f} us, before {what} at {ready * 1e6:.1f} us")
     return start, stop
 
 
@@ -176,7 +176,10 @@ def phase_end_pairs(t, out, clk, falls):
 
 
 def phase_end_difference(t, out, clk, falls, ready=None):
-    """Largest |end of phase 1 - end of the phase 2 that follows| over the last PERIODS periods, all after ready."""
+    """Largest |end of phase 1 - end of the phase 2 that follows| over the last PERIODS periods, all after ready.
+
+    ready is any time that the compared periods must follow (settle's release in the start-up bench).
+    """
     times, differences = phase_end_pairs(t, out, clk, falls)
     if len(differences) < PERIODS:
         raise ValueError(f"only {len(differences)} whole periods to compare phase ends over")
@@ -294,11 +297,11 @@ def startup(folder):
     bad = np.nonzero(~good)[0]
     t_settled = ends[bad[-1] + 1] if len(bad) else ends[0]
 
-    # phase ends over ten periods after ready (R1)
-    phase_diff = phase_end_difference(t, out, data["v(clk)"], edges, ready_rise)
+    # phase ends over the last ten periods, all after release (R1)
+    phase_diff = phase_end_difference(t, out, data["v(clk)"], edges, release)
 
-    # input common mode against vcmi after ready
-    window_after(t, edges, PERIODS, ready_rise)
+    # input common mode against vcmi over the same periods
+    window_after(t, edges, PERIODS, release, "settle's release")
     xcm = 0.5 * (data["v(xdut.xp)"] + data["v(xdut.xn)"]) - data["v(xdut.vcmi)"]
     xcm_dev = abs(measure.period_average(t, xcm, edges, PERIODS))
     return {

@@ -15,6 +15,7 @@ Ren ensrc chop_en 1k
 * settle falls 10 ns after clk does, as chop_ctrl's register releases it
 Vset setsrc 0 pwl(0 0 145u 0 145.01u {vddd} 180.01u {vddd} 180.02u 0)
 Rset setsrc settle 1k
+* rrl_en rises at 4u, then drops from 113u to 116u inside a phase 2
 Vrrl rrlsrc 0 pwl(0 0 4u 0 4.01u {vddd} 113u {vddd} 113.01u 0 116u 0 116.01u {vddd})
 Rrrl rrlsrc rrl_en 1k
 

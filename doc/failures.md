@@ -20,7 +20,7 @@ The first replica took its 0.5 uA from vcmi and returned it into the divider at 
 
 ## Transient stopped at -10 mV
 
-The full-scale bench at -10 mV stopped at 110 us with "timestep too small" at ibias, at a clock edge. The +10 mV run and the gain bench were fine. A tighter local truncation error (`trtol=1`) passes, with about the same run time, and every transient bench now uses it.
+The full-scale bench at -10 mV stopped at 110 us with "timestep too small" at ibias, at a clock edge. The +10 mV run and the gain bench were fine. A tighter local truncation error (`trtol=1`) passes, with about the same run time. The start-up bench still uses it; the others ramp the bias current instead (below).
 
 ## Held operating point did not converge
 
@@ -75,3 +75,31 @@ The crossings of the drawn cells' own rows added slow devices at 3.0 V and 105 C
 ## The model's block decks on the extraction
 
 The model's stage1 deck first read gm and the gate capacitance of the input pair from the devices by name (`@n.xs1.xma1...`), which the extraction renumbers, so the first run under signoff stopped. It now reads both at the terminals of a second stage1 copy whose outputs are held at the stage2 level (the differential output current for gm, the input current at 10 kHz for the capacitance). The capnet deck then read the pseudo-resistance as 10 pA over the DC step it gives. At ss_cold the operating point put both summing nodes 300 to 390 mV above vcmi, the undriven one too, so the figure came out negative, while with no test current they sat within 1.1 mV of vcmi. The resistance is now the real part of the node's admittance at 1 Hz. In the record over 24 mismatch runs one operating point at 27 C still landed 450 mV off vcmi and gave 6 Mohm. The deck now starts xp2 and xn2 from nodesets at vdd/3, and the model stops when the summing node sits more than 20 mV off vcmi.
+
+## KLU stalled the start-up bench
+
+Every transient deck took `.options klu`, which cut an offset run from 3.9 to 2.6 minutes. The start-up bench, the only one with chop_ctrl's standard cells, then ran for more than 30 minutes at tt without finishing (the same deck without KLU did its first 60 us in 54 s). The start-up deck keeps ngspice's default solver. The other transient decks keep KLU, with the rows' figures within 1 % (the deck of one offset sample, tt at -40 C, run with and without it; vos 0.971 uV both ways, ripple 0.724 and 0.717 mV).
+
+## rrl_gm's degeneration in rhigh spread Gm3 over the corners
+
+With rhigh between the pair's sources, Gm3 ran from 2.0 uS at ss_cold to 2.9 uS at ff_hot, because rhigh falls by about 2300 ppm/K. The loop's share per half period follows Gm3, so the slow corner would have set the ready time. The degeneration is now rppd (+170 ppm/K) for about 55 % and the pair's own 2/gm, which rises with temperature, for the rest: 2.55 to 2.61 uS over the three corners (block schematic).
+
+## rrl_gm's noise above its target
+
+The transconductor was aimed at 0.3 pA/rtHz of differential output noise at 50 kHz, about 1 nV/rtHz at the input. A degenerated pair alone makes about 4kT 2 Gm3, which is 0.33 pA/rtHz at ff_hot before its sinks add theirs, so the cell lands at 0.47 pA/rtHz (block schematic, ff_hot). That adds about 1.6 nV/rtHz in quadrature at the input, and the noise row moves by about 0.1 nV/rtHz. It is left as it is.
+
+## Leaky reset switches in rrl_int
+
+The first reset switches were transmission gates. The PMOS halves, with their wells at vdd, leaked about 2.2 pA into each integrator input at 105 C and moved the inputs by 4.5 mV, while at vcmi they were barely on. The reset is NMOS only now (0.65 mV at 105 C).
+
+## rrl_int's stability bench without DC feedback
+
+The running integrator has no DC path from its outputs to its inputs inside the block bench, because the amplifier's own loop closes it through rrl_gm. Newton failed at tt and ss_cold and ngspice fell back to a transient operating point, which the post-processing refuses. A 1 Tohm resistor across each Cint in the bench gives the operating point a DC path and is over 100 times Cint's impedance at 10 Hz.
+
+## The integrator's pieces were not found
+
+benches/rrl_int.sp instantiates rrl_ota and rrl_net, the pieces of rrl_int, so that Tian probes can sit between the OTA and Cint. signoff includes a cell's file only for a listed cell that a deck instantiates, so the first run stopped at "unknown subckt: rrl_ota". The deck includes cells/rrl_int.spice itself.
+
+## Timestep too small again without trtol=1
+
+To save time the transient decks were tried with ngspice's default truncation tolerance instead of `trtol=1`, with tmax raised from 20 to 100 ns. An offset run dropped from 4.2 to 2.7 minutes with the rows' figures within 0.2 %, but the start-up deck stopped at 3.3 us of its supply ramp with "timestep too small" at ibias, at all three corners. The start-up deck keeps `trtol=1`. The other transient decks run with the default tolerance and now ramp the bias current with the supply, as the chip's bias generator does, so ibias is not driven while the devices are still off. The full-scale bench, which first needed `trtol=1` at a clock edge of its -10 mV run, passed at tt with the default tolerance before the ramp was added. A deck that stops still fails its rows.
