@@ -36,11 +36,11 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
-tran 100n 470u
+tran 100n 470u uic
 wrdata full_pos.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
 alterparam vin=-10m
 reset
-tran 100n 470u
+tran 100n 470u uic
 wrdata full_neg.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

@@ -42,11 +42,11 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
-tran 100n 470u
+tran 100n 470u uic
 wrdata gain_pos.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 alterparam vin=-5m
 reset
-tran 100n 470u
+tran 100n 470u uic
 wrdata gain_neg.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 .endc
 .end

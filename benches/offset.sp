@@ -33,7 +33,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vip) v(xdut.vin)
-tran 100n 470u
+tran 100n 470u uic
 wrdata offset.txt v(clk) v(settle) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vip) v(xdut.vin)
 .endc
 .end

@@ -37,7 +37,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
-tran 100n 800u
+tran 100n 800u uic
 wrdata recovery.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
 .endc
 .end

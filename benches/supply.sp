@@ -35,7 +35,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) i(vdd) i(vddd)
-tran 100n 370u
+tran 100n 370u uic
 wrdata supply.txt v(clk) v(settle) i(vdd) i(vddd)
 .endc
 .end

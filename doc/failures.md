@@ -103,3 +103,7 @@ benches/rrl_int.sp instantiates rrl_ota and rrl_net, the pieces of rrl_int, so t
 ## Timestep too small again without trtol=1
 
 To save time the transient decks were tried with ngspice's default truncation tolerance instead of `trtol=1`, with tmax raised from 20 to 100 ns. An offset run dropped from 4.2 to 2.7 minutes with the rows' figures within 0.2 %, but the start-up deck stopped at 3.3 us of its supply ramp with "timestep too small" at ibias, at all three corners. The start-up deck keeps `trtol=1`. The other transient decks run with the default tolerance and now ramp the bias current with the supply, as the chip's bias generator does, so ibias is not driven while the devices are still off. The full-scale bench, which first needed `trtol=1` at a clock edge of its -10 mV run, passed at tt with the default tolerance before the ramp was added. A deck that stops still fails its rows.
+
+## A planted fault that left no figure
+
+The first fault planted for the loop crossed the drains of rrl_int's common-mode sense pairs, which makes its common-mode loop positive. The integrator's stability bench then found no operating point, ngspice fell back to a transient one, and the post-processing refused the run. signoff counts a fault as caught only when a row goes from pass to fail, not when it gives no value, so the fault was not caught. The planted fault is now the common-mode mirror of rrl_int drawn ten times too wide, which leaves the operating point intact and takes the common-mode phase margin to 49 to 52 deg at the three corners (row rrl_int_pm_cm, at least 60).

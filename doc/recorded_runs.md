@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long or too special for CI. They are run by hand, outside CI, and the figures below come from one run of each make target, on the cells of the commit that adds or last changes the record. Each section says whether its figures come from the schematic or from the extracted core, and whether mismatch was simulated. The runs write into `$(REC)`, which is /tmp/towchop_rec unless set.
+These runs are too long or too special for CI. They run outside CI by their make targets, and the figures below come from one run of each make target, on the cells of the commit that adds or last changes the record. Each section says whether its figures come from the schematic or from the extracted core, and whether mismatch was simulated. The runs write into `$(REC)`, which is /tmp/towchop_rec unless set.
 
 ## Stage-1 noise at ff_hot
 
@@ -298,6 +298,62 @@ Chopping folds the first stage's 1/f noise into the band with the weights 8/(pi^
 The ripple starts at (Vos1/beta) tanh(omega_c T/4) when settle is released, because the loop takes back part of the first stage's offset within each half period and xp - xn holds that part as charge. The pseudo-resistors bleed that charge, and the ripple approaches gm1 Vos1 T/(4 Cm) with the time constant R C/(1 - g), where g = 1 - tanh(a)/a and a = omega_c T/4. Both ends scale with Vos1 (about 31 and 52 mV for each mV of offset at 27 C). The approach takes 16 ms at 105 C and 31 ms at -40 C. The steady ripple is 1.68 times the ripple at release at 27 C, against 1.86 in the transistor bleed record above (tt, -40 C, sample 5 of the offset bench). The worst steady ripple of the 24 runs is 46.7 mV (-40 C, seed 6), and with +10 mV at the bridge each output then sits within 183 mV of vdd/2, inside the range of 0.25 V. At 105 C every sample's steady ripple lies between 16.8 and 34.0 mV. Offsets of these block seeds lie between 384 and 779 uV, so the 24 runs do not reach the 3-sigma tail. At 3 sigma of the first stage's offset (about 1.9 mV, 0.63 mV sigma from these seeds) the steady ripple would be about 100 mV and each output would come within 210 mV of vdd/2.
 
 Run: `make model-records` (`python3 scripts/model_records.py --folder /tmp/towchop_rec/model --jobs 4`, 20 s on 4 cores), extracted core.
+
+## Ripple-reduction loop: blocks
+
+Each cell of the loop was sized on its own block bench at tt, ss_cold and ff_hot, from the schematics, without mismatch unless a row says so.
+
+rrl_gm (`python3 -m towchop.blocks rrl_gm --corner C`): inputs at vcmi, o1p and o1n held at the level of a copy of stage2's NMOS at its 20 uA.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Gm3 at vi = 0 (uS) | 2.610 | 2.599 | 2.550 |
+| differential current at vi = plus or minus 0.55 V (uA) | 1.306 | 1.291 | 1.264 |
+| incremental Gm3 there, over its value at 0 | 0.633 | 0.630 | 0.643 |
+| common-mode current into o1p and o1n (nA) | -0.99 | -0.98 | -0.92 |
+| output resistance of o1p and of o1n (Gohm) | 2.31 | 2.07 | 1.64 |
+| differential output noise at 50 kHz (pA/rtHz) | 0.408 | 0.443 | 0.474 |
+| current (uA) | 1.70 | 1.72 | 1.74 |
+
+Over 8 mismatch seeds at tt the common-mode current lies between -12.9 and +23.8 nA (1.4 mV of output common mode at most) and the differential offset between -1.6 and +4.7 nA, under 2 mV of vi.
+
+rrl_int (`python3 -m towchop.blocks rrl_int_dc`, `rrl_int_step` and `rrl_int_noise`, and `signoff sim signoff/towchop.toml rrl_int` for the margins, which CI runs as its own rows):
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| OTA DC gain at vi = 0 / plus or minus 0.55 V (1e6) | 2.02 / 1.71 | 1.05 / 0.92 | 0.79 / 0.69 |
+| output common mode against vcmi (mV) | +1.8 | +2.3 | +2.4 |
+| settling of vi to 1 % after 1 pF x 30 mV (us) | 0.50 | 0.62 | 0.75 |
+| input noise density at 50 kHz, running (nV/rtHz) | 50 | 65 | 86 |
+| current (uA) | 3.40 | 3.43 | 3.47 |
+
+The input offset computed from the device areas and the gm ratios has a sigma of 0.26 to 0.28 mV (0.225 from the pair). Over 8 mismatch seeds at tt it lies between -0.20 and +0.50 mV, and the vi step that the reset's release leaves is -1.05 to +0.44 mV. In reset the OTA's outputs are tied to vcmi, so its common-mode current imbalance flows into vcmi: 2.6 to 2.9 nA without mismatch and -25 to +13 nA over the 8 seeds, up to about 5.6 mV at vcmi while the integrator is in reset.
+
+clkgen's reset (`make clkgen`, drawn choppers extracted, clkgen schematic, rst and rstb loaded by 160 fF):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle's fall to rst's fall (us) | 9.9996 | 10.0035 | 9.998 |
+| rst after settle rises / chop_en falls / rrl_en falls (ns) | 13.9 / 14.0 / 14.0 | 17.7 / 18.4 / 18.4 | 12.1 / 12.1 / 12.1 |
+| lowest rst over vdd on a 10 us ramp, once vdd passes 1 V | 0.995 | 0.987 | 0.995 |
+| non-overlap of the three choppers (ns) | 48.3 to 48.8 | 52.1 to 52.4 | 46.1 to 46.8 |
+| skew across the three choppers (ns) | 0.30 | 0.30 | 0.61 |
+
+chop_rrl adds 2.2 fF to md1 and md2 and 1.0 fF to md1b and md2b (benches/blocks/chop_gates.sp at tt), and the md pads were shrunk by as much.
+
+## Integrator inputs under leakage at 105 C (F5)
+
+`benches/blocks/rrl_int_leak.sp` runs three copies of rrl_int at ff_hot for 70 ms, about 19 of the input pseudo-resistors' time constants (3.7 ms with 1.39 Gohm). Each integrator input carries 1 pF of sense capacitance to ground. Copies a and b stand in for the amplifier's loop with a transconductance of 10 nS from vi back into the inputs, which is the loop's average pull at k = 0.1, the slow end. Copy c has no such path.
+
+| case | inputs against vcmi | vi moved by |
+|---|---|---|
+| a: 1 pA into ip | +0.75 mV | 50 uV |
+| b: +1 pA into ip, -1 pA into in | +0.06 mV | 100 uV |
+| c: as b, no loop | | 22 mV at 20 ms, 77 mV at 70 ms |
+
+The pseudo-resistors hold the inputs within a millivolt of vcmi. Without the amplifier's loop the differential leakage can only charge Cint, so vi drifts by about 1.1 V a second, which the loop takes back through rrl_gm.
+
+Run: `make f5`, schematic.
 
 ## Not run
 
