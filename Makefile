@@ -78,7 +78,7 @@ REC ?= /tmp/towchop_rec
 JOBS ?= 4
 CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss_low_hot
 
-.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5
+.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5 rrl-off
 
 crossings: setup layout logic-netlist
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
@@ -106,6 +106,10 @@ clkgen: extract
 # ripple-reduction loop: recovery after a full-scale step, and rrl_int's inputs under 1 pA of leakage (F5)
 recovery: setup layout
 	signoff sim runs/recovery.toml recovery --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(REC)/recovery
+
+# the 24 offset runs with rrl_en low, for the ripple with the loop off
+rrl-off: setup layout
+	signoff sim signoff/towchop.toml offset --corner tt --samples 8 --at temp=-40,27,105 --at rrl=0 -j $(JOBS) --out $(REC)/rrl_off
 
 f5: setup
 	$(PYTHON) -m towchop.blocks rrl_int_leak --corner ff_hot --folder $(REC)/f5_ff_hot

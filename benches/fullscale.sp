@@ -16,7 +16,7 @@ Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
 Rclk clks clk 1k
 Ven ens 0 pwl(0 0 5u {vddd})
 Ren ens chop_en 1k
-Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
+Vset sets 0 pwl(0 0 5u {vddd} 41u {vddd} 41.01u 0)
 Rset sets settle 1k
 Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
 Rrrl rrls rrl_en 1k
@@ -36,11 +36,11 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
-tran 100n 470u uic
+tran 100n 445u uic
 wrdata full_pos.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
 alterparam vin=-10m
 reset
-tran 100n 470u uic
+tran 100n 445u uic
 wrdata full_neg.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

@@ -3,7 +3,7 @@ towchop recovery: a full-scale step of the bridge while the loop runs
 * rrl_en high, the product's default mode
 .param rrl=1
 * the step lands inside a phase 1, eleven periods after ready
-.param tstep=485u
+.param tstep=465u
 
 * supplies and the bias current ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
@@ -16,7 +16,7 @@ Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
 Rclk clks clk 1k
 Ven ens 0 pwl(0 0 5u {vddd})
 Ren ens chop_en 1k
-Vset sets 0 pwl(0 0 5u {vddd} 61u {vddd} 61.01u 0)
+Vset sets 0 pwl(0 0 5u {vddd} 41u {vddd} 41.01u 0)
 Rset sets settle 1k
 Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
 Rrrl rrls rrl_en 1k
@@ -37,7 +37,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
-tran 100n 800u uic
+tran 100n 780u uic
 wrdata recovery.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(xdut.vip) v(xdut.vin)
 .endc
 .end
