@@ -5,10 +5,10 @@ towchop gain: +5 mV and -5 mV bridge steps, chopping
 .include cells/towchop.spice
 * rrl_en high, the product's default mode
 .param rrl=1
-* supplies and the bias current ramp from zero, so the run starts from a trivial operating point
+* supplies ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
-Ib vdd ibias pwl(0 0 5u 5u)
+Ib vdd ibias 5u
 Rib vdd ibias 10meg
 
 * clock, enable and settle through 1 kohm
@@ -37,16 +37,16 @@ Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
-tran 100n 445u uic
+tran 100n 445u
 wrdata gain_pos.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 alterparam vin=-5m
 reset
-tran 100n 445u uic
+tran 100n 445u
 wrdata gain_neg.txt v(clk) v(settle) v(inp) v(inn) v(outp) v(outn) v(bp) v(bn)
 .endc
 .end

@@ -39,7 +39,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 20n 460u
+tran 20n 500u
 wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

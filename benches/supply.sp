@@ -2,11 +2,11 @@ towchop supply current: chopping, bridge on its own source
 .include cells/towchop.spice
 * rrl_en high, the product's default mode
 .param rrl=1
-* supplies and the bias current ramp from zero, so the run starts from a trivial operating point
+* supplies ramp from zero, so the run starts from a trivial operating point
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 5u {vddd})
 Vbr vbr 0 pwl(0 0 5u {vdd})
-Ib vdd ibias pwl(0 0 5u 5u)
+Ib vdd ibias 5u
 Rib vdd ibias 10meg
 
 * clock, enable and settle through 1 kohm
@@ -30,12 +30,12 @@ Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(settle) i(vdd) i(vddd)
-tran 100n 345u uic
+tran 100n 345u
 wrdata supply.txt v(clk) v(settle) i(vdd) i(vddd)
 .endc
 .end

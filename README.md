@@ -127,13 +127,13 @@ The same run prints figures that no row judges:
 | model: differential loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
 | model: gain against the bridge (V/V) | 31.859 | 31.847 | 31.870 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 8 periods later. The model's crossover lies within 4 % of the stability bench's, and its gain 0.1 % above the gain bench's, since it leaves out the kick of each chopper edge. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
+The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read over the last ten periods of the start-up bench, which begin after settle's release and end just after ready. They are largest right after the release, where the loop is still taking back what the output's step left (1.3 mV at ff_hot in the first period, halving every period). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Four planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot (26.9 nV/rtHz, and the model's pseudo-resistor time constant drops from 12 to 0.19 ms), hold taken from the first synchroniser register fails the logic bench, and capnet without one feedback via fails capnet's LVS. The run took 35 minutes on 8 cores and about 137 core-minutes, of which towchop's configuration took 1931 s of wall time and 134 core-minutes; the start-up bench with chop_ctrl's 614 standard-cell transistors takes about 46 of them.
+Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. «CITIME»
 
-With mismatch every die carries its first stage's offset as a 50 kHz wave at the output. Over the 24 offset runs of the same CI run the ripple reaches 52.7 mV peak and the phase-end outputs differ by up to 104.7 mV (tt, -40 C, sample 5), while the residual offset, averaged over whole periods, stays at 2.26 uV or less. The output common mode of these runs lies 3.2 to 14.8 mV from vdd/2. As the pseudo-resistors bleed the summing nodes the ripple grows to gm1 Vos1 T/(4 Cm), 1.7 times its value after settle, over 16 to 31 ms. The model's record over 8 samples at -40, 27 and 105 C gives a steady ripple of up to 46.7 mV, with each output within 183 mV of vdd/2 at full scale, and about 100 mV at 3 sigma of the first stage's offset (`make model-records`). On the worst of 24 transistor samples at 27 C, moved to ss_cold with +10 mV at the bridge and a fast bleed, the ripple reaches 83.8 mV and each output stays within 212 mV of vdd/2 (`make e1`, extracted core). A sampler must average whole chopper periods, because with mismatch the output no longer settles within a half period. The ripple-reduction loop that removes this belongs to the next revision.
+With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most «RIP_ON» mV and the phase-end outputs differ by at most «PH_ON» mV. The same runs with rrl_en low (`make rrl-off`) give «RIP_OFF» mV and «PH_OFF» mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within «HALF_PH_IN» of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after «REC» us (`make recovery`, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at «VOS_ON» uV or less.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, and the model's long records. signoff/pending holds one open item, a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in.
+doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, and three rows for what the plan still has to build: the input-impedance boost, the power-down and the drawing of the rest of the amplifier.
 
 ![Differential output at tt](doc/output_tt.png)
 

@@ -97,25 +97,29 @@ At full scale (plus and minus 10 mV at the bridge) the differential output is pl
 
 ![Output at plus and minus full scale](fullscale_tt.png)
 
-The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge. The output settles within 0.1 % of its phase-end value 7.7 us after each edge (gain bench, CI, every corner). A sampler must average whole chopper periods, or take one sample in the last 2 us of each half period and average the two, because with mismatch the two half periods differ (next section).
+The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge. The output settles within 0.1 % of its phase-end value 7.7 us after each edge (gain bench, CI, every corner). With the ripple-reduction loop running a sampler may take one sample in the last 2 us of each half period (next section). With rrl_en low it must average whole chopper periods, because with mismatch the two half periods differ.
 
 ## Ripple with mismatch
 
-Without mismatch the output ripple at 50 kHz is 0.038 mV peak (CI, tt). With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, with exponential edges, whose mean is zero. Over the 24 mismatched offset runs of CI (tt, 3.3 V, -40, 27 and 105 C) its peak reaches 52.7 mV, and the outputs at the ends of the two phases differ by up to 104.7 mV, while the residual offset averaged over whole periods stays at 2.26 uV or less.
+With mismatch the first stage's offset leaves the first stage as a DC current, which the inner chopper turns into a 50 kHz wave at the output. The ripple-reduction loop senses that wave through 1 pF from each output, demodulates and integrates it, and cancels the offset current ahead of the inner chopper, so in the default mode (rrl_en high) the wave is gone once ready is high.
+
+| over the 24 mismatched offset runs (tt, 3.3 V, 8 samples at -40, 27 and 105 C), from ready | loop on | loop off (rrl_en low) |
+|---|---|---|
+| ripple at 50 kHz, peak of the fundamental | «RIP_ON» | «RIP_OFF» |
+| outputs at the end of phase 1 against phase 2 | «PH_ON» | «PH_OFF» |
+| residual offset, averaged over ten whole periods | «VOS_ON» | «VOS_OFF» |
+
+The loop-on figures are CI's, the loop-off figures `make rrl-off` (the same runs with rrl_en low, same commit). Both are transistors with the extracted core and mismatch.
 
 ![Offset and ripple over 24 mismatch samples](offset_spread.png)
 
-The ripple grows after start-up. The loop takes back part of the first stage's offset within each half period and holds it as charge on the summing nodes, and the pseudo-resistors bleed that charge away. The ripple then settles at gm1 Vos1 T/(4 Cm), about 52 mV for each mV of first-stage offset, instead of the 31 mV a fresh start shows. The approach takes 16 ms at 105 C to 31 ms at -40 C (model, `make model-records`).
+What the loop leaves is about the integrator's own input offset (0.27 mV sigma from its device areas, model), because the loop settles where its sense charge cancels that offset at every chopper edge. The phase-end outputs then differ by about twice that offset. Each half period the loop removes a share k of the ripple that is left, 0.231 at ss_cold, 0.262 at tt and 0.297 at ff_hot, which is a time constant of 38, 33 and 28 us (model, CI). A die at 4 sigma of the first stage's offset starts with about 69 mV of ripple when settle is released, and chop_ctrl raises ready 10 periods later, when the model leaves 0.47 mV of it at ss_cold and 0.09 mV at ff_hot.
 
-| ripple, peak differential | value | source |
-|---|---|---|
-| for each mV of first-stage offset, after settle | 31.1 mV (tt), 31.5 (ss_cold), 30.7 (ff_hot) | model, CI |
-| for each mV of first-stage offset, steady | 52.4 mV (tt), 55.1 (ss_cold), 49.7 (ff_hot) | model, CI |
-| steady, over 8 block samples at -40 / 27 / 105 C | 23.9 to 46.7 / 20.1 to 39.4 / 16.8 to 34.0 mV | model, `make model-records` |
-| steady, at 3 sigma of the first-stage offset (1.9 mV) | about 100 mV | model |
-| worst of 24 samples at 27 C, +10 mV, after a fast bleed at ss_cold | 83.8 mV, each output within 212 mV of vdd/2 | extracted core, `make e1` |
+With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, «HALF_PH» at the output or «HALF_PH_IN» referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 7 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
 
-At 3 sigma each output comes within about 210 mV of vdd/2 at full scale, inside the stated range. The ripple-reduction loop that removes the ripple belongs to the next revision. Until then the system must average whole chopper periods.
+An input step is taken by the loop for ripple until the integrator has seen the output settle. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after «REC_TT» us at tt, «REC_SS» us at ss_cold and «REC_FF» us at ff_hot, with up to «REC_PEAK» mV between them on the way (`make recovery`, extracted core, no mismatch).
+
+The loop adds 5.1 uA (rrl_int 3.4 uA and rrl_gm 1.7 uA, block schematics) and about 0.1 nV/rtHz in quadrature to the held input noise. With the loop on the gain rises by about 0.08 % at tt, because the loop also takes out the part of each edge's settling that is still left at the end of a half period (gain with rrl_en low in the table above).
 
 ## Noise
 
@@ -133,17 +137,17 @@ The input noise includes the bridge's own 9.1 nV/rtHz at 27 C. The transistor es
 
 ## Start-up and chop_ctrl
 
-chop_ctrl passes en and hold through two-register synchronisers. After en rises it holds settle high for 8 clock periods with chopping running, then releases settle on a falling edge of clk, which is the start of a phase 1, and raises ready 8 periods later. While settle is high, chop_in and chop_fb are open, every capacitor's bottom plate and both summing nodes are held at their references, and outp is tied to outn, so every capacitor starts with no differential charge.
+chop_ctrl passes en and hold through two-register synchronisers. After en rises it holds settle high for 8 clock periods with chopping running, then releases settle on a falling edge of clk, which is the start of a phase 1, and raises ready 10 periods later, when the ripple-reduction loop has brought a 4-sigma die's ripple under 1 mV (model). While settle is high, chop_in and chop_fb are open, every capacitor's bottom plate and both summing nodes are held at their references, and outp is tied to outn, so every capacitor starts with no differential charge.
 
 | state | en | hold | chop_en | settle | ready |
 |---|---|---|---|---|---|
 | reset or disabled | 0 | x | 0 | 1 | 0 |
 | settling, 8 periods | 1 | 0 | 1 | 1 | 0 |
-| waiting, 8 periods | 1 | 0 | 1 | 0 | 0 |
+| waiting, 10 periods | 1 | 0 | 1 | 0 | 0 |
 | running | 1 | 0 | 1 | 0 | 1 |
 | held | 1 | 1 | 0 | 0 | 0 |
 
-In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 400 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready adds 8 more periods as margin for the system. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
+In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 440 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready follows 10 periods later for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
 
 rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs within four periods.
 
@@ -153,7 +157,7 @@ With hold high every chopper stays in phase 1 and the amplifier is a plain capac
 
 ## Supply current
 
-The current from vdd, vddd and the bias input together, averaged over whole chopper periods, is 115.9 uA at tt (CI), excluding the bridge.
+The current from vdd, vddd and the bias input together, averaged over whole chopper periods from ready, is «IDD» uA at tt (CI), excluding the bridge. The ripple-reduction loop takes 5.1 uA of it (block schematics).
 
 ## Gate stress
 
@@ -167,7 +171,9 @@ The core is drawn by one script (layout/core.py) from the kit's device generator
 
 ## Not characterised
 
-- bias, stage2, chop_mid and clkgen are not drawn. Their figures come from schematics with estimated wire loads.
+- bias, stage2, chop_mid, clkgen, chop_rrl, rrl_int and rrl_gm are not drawn. Their figures come from schematics with estimated wire loads.
+- The ripple-reduction loop's residual ripple was simulated over the 24 offset samples at typical process only. Its recovery after a step was run without mismatch, and the integrator's leakage record (`make f5`) on the block alone at 105 C.
+- With the loop running only DC inputs and one step of the input were simulated, no sine or ramp.
 - The noise is an estimate from .noise with the choppers held. No transient noise run was made.
 - Mismatch was simulated at typical process only, as the offset row asks, and not at the other corners or crossings.
 - The ripple's growth over seconds is carried by the model and by runs with a fast bleed of the summing nodes, not by a transistor run of seconds.

@@ -20,7 +20,7 @@ The first replica took its 0.5 uA from vcmi and returned it into the divider at 
 
 ## Transient stopped at -10 mV
 
-The full-scale bench at -10 mV stopped at 110 us with "timestep too small" at ibias, at a clock edge. The +10 mV run and the gain bench were fine. A tighter local truncation error (`trtol=1`) passes, with about the same run time. The start-up bench still uses it; the others ramp the bias current instead (below).
+The full-scale bench at -10 mV stopped at 110 us with "timestep too small" at ibias, at a clock edge. The +10 mV run and the gain bench were fine. A tighter local truncation error (`trtol=1`) passes, with about the same run time. Every transient bench uses it (below).
 
 ## Held operating point did not converge
 
@@ -102,7 +102,7 @@ benches/rrl_int.sp instantiates rrl_ota and rrl_net, the pieces of rrl_int, so t
 
 ## Timestep too small again without trtol=1
 
-To save time the transient decks were tried with ngspice's default truncation tolerance instead of `trtol=1`, with tmax raised from 20 to 100 ns. An offset run dropped from 4.2 to 2.7 minutes with the rows' figures within 0.2 %, but the start-up deck stopped at 3.3 us of its supply ramp with "timestep too small" at ibias, at all three corners. The start-up deck keeps `trtol=1`. The other transient decks run with the default tolerance and now ramp the bias current with the supply, as the chip's bias generator does, so ibias is not driven while the devices are still off. The full-scale bench, which first needed `trtol=1` at a clock edge of its -10 mV run, passed at tt with the default tolerance before the ramp was added. A deck that stops still fails its rows.
+To save time the transient decks were tried with ngspice's default truncation tolerance instead of `trtol=1`, with tmax raised from 20 to 100 ns. An offset run dropped from 4.2 to 2.7 minutes with the rows' figures within 0.2 %, but the start-up deck stopped at 3.3 us of its supply ramp with "timestep too small" at ibias, at all three corners. Ramping the bias current with the supply got the other decks through one CI run, but the 24 offset runs with rrl_en low (`make rrl-off`) then lost three runs to "timestep too small", at clk at 10 us and at ibias at 360 us, and `trtol=3` still lost one of them. Every transient deck is back on `trtol=1` with a constant bias current. The chopping decks keep KLU and a 100 ns tmax, with which the 24 offset runs all ran (tt, loop on). The start-up deck keeps its 20 ns tmax, because with 100 ns it stopped at ss_cold at 80 us (clk), where chopping starts.
 
 ## A planted fault that left no figure
 
