@@ -89,51 +89,63 @@ benches/logic/ holds a self-checking Icarus testbench around a cycle model of th
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit dca43ef (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with 18 of 18 spec items and the three planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid and clkgen from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset row takes eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. doc/datasheet.md gives the same figures for the integrator.
+Every figure below comes from the `.ci/run` on a clean clone of commit 351bbbd (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with every spec item met and the four planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 |
-| noise at 50 kHz, choppers held (estimate from .noise) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 |
-| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 | | |
-| pm_dm, differential loop held | at least 55 deg | 89.4 | 90.1 | 88.7 |
-| pm_cm, common-mode loop held | at least 45 deg | 86.4 | 87.9 | 84.9 |
-| supply_current | at most 140 uA | 115.9 | | |
-| model_noise, model against the transistor estimate | at most 1.5 dB | 0.38 | 0.37 | 0.40 |
+| gain | 31.04 to 32.96 V/V | 31.986 | 31.979 | 31.995 |
+| noise at 50 kHz, choppers held (estimate from .noise) | at most 25 nV/rtHz | 17.70 | 14.98 | 20.98 |
+| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.63 / 0.73 / 0.76 | | |
+| pm_dm, differential loop held | at least 55 deg | 89.3 | 90.0 | 88.6 |
+| pm_cm, common-mode loop held | at least 45 deg | 86.1 | 87.6 | 84.5 |
+| supply_current | at most 140 uA | 121.1 | | |
+| model_noise, model against the transistor estimate | at most 1.5 dB | 0.42 | 0.40 | 0.44 |
 | noise_lf, 0.1 to 10 Hz from the model (stretch) | at most 0.15 uVrms | 0.053 | | |
-| ripple without mismatch (stretch) | at most 30 mV | 0.038 | | |
-| fullscale, +10 and -10 mV | at most 3 % | 0.107 | | |
-| output_cm | at most 100 mV | 0.62 | 0.77 | 2.27 |
+| ripple without mismatch (stretch) | at most 30 mV | 0.020 | | |
+| fullscale, +10 and -10 mV | at most 3 % | 0.032 | | |
+| output_cm | at most 100 mV | 0.50 | 1.07 | 2.23 |
 | startup, with chop_ctrl's standard cells | at most 500 us | 279.9 | 279.9 | 279.9 |
 | logic_bench, testbench failures | 0 | 0 | | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 | flow_violations | 0 | 0 | | |
-| flow_setup_slack, worst of slow and fast | at least 0 ns | 3.92 | | |
-| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.116 | | |
-| settle_phase, phase-end outputs after release (own row) | at most 1.6 mV | 0.142 | 0.125 | 0.157 |
-| input_cm, summing nodes against vcmi after release (own row) | at most 50 mV | 0.62 | 0.50 | 0.75 |
-| held_output, held differential output (own row) | at most 10 mV | 0.006 | under 0.001 | under 0.001 |
+| flow_setup_slack, worst of slow and fast | at least 0 ns | 4.16 | | |
+| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.119 | | |
+| settle_phase, phase-end outputs over the last ten periods, from the third after release (own row) | at most 1.6 mV | 0.626 | 0.538 | 0.722 |
+| input_cm, summing nodes against vcmi over the same periods (own row) | at most 50 mV | 0.01 | 0.33 | 0.39 |
+| held_output, held differential output (own row) | at most 10 mV | 0.062 | 0.394 | 0.663 |
+| ripple_mismatch, 50 kHz ripple of each of the 24 offset runs from ready (own row) | at most 2 mV | 0.711 (worst, tt temp=-40 sample 1) | | |
+| phase_end_mismatch, phase-end difference of the same runs (own row) | at most 2 mV | 1.644 (worst, tt temp=-40 sample 1) | | |
+| ripple_signal, ripple at the end of the +5 mV gain run (own row) | at most 2 mV | 0.0046 | 0.0016 | 0.0129 |
+| gain_rrl_off, gain with rrl_en low (own row) | 31.04 to 32.96 V/V | 31.961 | | |
+| rrl_int_pm_dm, integrator's differential loop (own row) | at least 60 deg | 78.9 | 77.6 | 79.9 |
+| rrl_int_pm_cm, integrator's common-mode loop (own row) | at least 60 deg | 73.3 | 74.1 | 71.9 |
+| rrl_share, loop's share k per half period, model (own row) | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 |
+| rrl_ready_ripple, 4-sigma die at ready, model (own row) | at most 1 mV | 0.21 | 0.47 | 0.09 |
 
 The same run prints figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain against the bridge's open-circuit imbalance (V/V) | 31.822 | 31.805 | 31.842 |
-| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 7.69 | 7.69 | 7.69 |
+| gain against the bridge's open-circuit imbalance (V/V) | 31.848 | 31.829 | 31.870 |
+| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 6.90 | 7.06 | 6.70 |
 | differential loop crossover, choppers held (kHz) | 47.2 | 49.8 | 44.5 |
-| common-mode loop crossover (kHz) | 106 | 109 | 104 |
-| chop_ctrl's ready after the supply ramp (us) | 399.9 | 399.9 | 399.9 |
+| common-mode loop crossover (kHz) | 107 | 109 | 104 |
+| integrator's differential and common-mode crossovers (kHz) | 1059 and 124 | 1246 and 129 | 887 and 118 |
+| chop_ctrl's ready after the supply ramp (us) | 439.9 | 439.9 | 439.9 |
 | model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
 | model: differential loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
 | model: gain against the bridge (V/V) | 31.859 | 31.847 | 31.870 |
+| model: loop time constant (us) | 32.9 | 38.1 | 28.4 |
+| model: periods from release until a 4-sigma die is under 1 mV | 8 | 9 | 7 |
+| model: ripple left by the integrator's offset at 3 sigma, and by chop_rrl's injection (mV) | 0.81 and 0.023 | 0.78 and 0.020 | 0.83 and 0.026 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read over the last ten periods of the start-up bench, which begin after settle's release and end just after ready. They are largest right after the release, where the loop is still taking back what the output's step left (1.3 mV at ff_hot in the first period, halving every period). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
+The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read, as before the loop, over the last ten periods of the 500 us start-up bench, from the third period after settle's release. The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, which ended at 480 us). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. «CITIME»
+Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 52.5 minutes on 8 cores and about 231 core-minutes (`make demo` shared the machine for its last 7 minutes), of which towchop's configuration took 2999 s of wall time and 228 core-minutes. That is well over the 30 minutes that CI aims at, and stands in signoff/pending: the 24 offset runs now last 22 periods each (two of settle, ten to ready, ten averaged) at about 3.5 minutes, and the start-up bench with chop_ctrl's standard cells takes 19 to 30 minutes a corner, longest at ss_cold. The faster simulator settings that were tried stopped runs with "timestep too small" (doc/failures.md).
 
-With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most «RIP_ON» mV and the phase-end outputs differ by at most «PH_ON» mV. The same runs with rrl_en low (`make rrl-off`) give «RIP_OFF» mV and «PH_OFF» mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within «HALF_PH_IN» of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after «REC» us (`make recovery`, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at «VOS_ON» uV or less.
+With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, and three rows for what the plan still has to build: the input-impedance boost, the power-down and the drawing of the rest of the amplifier.
+doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, three rows for what the plan still has to build (the input-impedance boost, the power-down and the drawing of the rest of the amplifier), and a row for CI's time.
 
 ![Differential output at tt](doc/output_tt.png)
 

@@ -4,7 +4,7 @@ towchop amplifies the differential output of a resistive bridge by 32 with at mo
 
 A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it resets the capacitors after enable and after every hold, and tells the system when the output is valid.
 
-Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid and clkgen are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised netlist as the kit's standard cells. "CI" means the `.ci/run` on a clean clone of commit dca43ef.
+Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised netlist as the kit's standard cells. "CI" means the `.ci/run` on a clean clone of commit 351bbbd.
 
 ## Operating conditions
 
@@ -33,6 +33,7 @@ towchop:
 | clk | input | vddd | chopper clock, phase 1 while low |
 | chop_en | input | vddd | from chop_ctrl: 1 chops, 0 holds every chopper in phase 1 |
 | settle | input | vddd | from chop_ctrl: 1 resets every capacitor's charge |
+| rrl_en | input | vddd | 1 runs the ripple-reduction loop (the default), 0 holds its integrator in reset |
 | inp, inn | input | near vdd/2 | bridge outputs |
 | outp, outn | output | vdd/2 plus or minus 0.25 V | to the sampling capacitors |
 
@@ -51,39 +52,47 @@ chop_ctrl:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.960 | 31.956 | 31.967 | transistors: extracted core, rest schematic |
-| input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.63 | 14.92 | 20.88 | transistors: extracted core, rest schematic |
-| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 1.31 / 1.52 / 2.26 |  |  | transistors: extracted core, rest schematic, mismatch |
-| phase margin, differential loop, held | at least 55 deg | 89.4 | 90.1 | 88.7 | transistors: extracted core, rest schematic |
-| phase margin, common-mode loop, held | at least 45 deg | 86.4 | 87.9 | 84.9 | transistors: extracted core, rest schematic |
-| supply current, bridge excluded | at most 140 uA | 115.9 |  |  | transistors: extracted core, rest schematic |
-| model noise density against the transistors | at most 1.5 dB | 0.38 | 0.37 | 0.40 | model and transistors |
+| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.986 | 31.979 | 31.995 | transistors: extracted core, rest schematic |
+| input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.70 | 14.98 | 20.98 | transistors: extracted core, rest schematic |
+| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.63 / 0.73 / 0.76 |  |  | transistors: extracted core, rest schematic, mismatch |
+| phase margin, differential loop, held | at least 55 deg | 89.3 | 90.0 | 88.6 | transistors: extracted core, rest schematic |
+| phase margin, common-mode loop, held | at least 45 deg | 86.1 | 87.6 | 84.5 | transistors: extracted core, rest schematic |
+| supply current, bridge excluded | at most 140 uA | 121.1 |  |  | transistors: extracted core, rest schematic |
+| model noise density against the transistors | at most 1.5 dB | 0.42 | 0.40 | 0.44 | model and transistors |
 | input noise 0.1 to 10 Hz (stretch) | at most 0.15 uVrms | 0.053 | 0.045 | 0.063 | model |
-| output ripple without mismatch (stretch) | at most 30 mV | 0.038 |  |  | transistors: extracted core, rest schematic |
-| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.107 |  |  | transistors: extracted core, rest schematic |
-| output common mode against vdd/2 | at most 100 mV | 0.62 | 0.77 | 2.27 | transistors: extracted core, rest schematic |
+| output ripple without mismatch (stretch) | at most 30 mV | 0.020 |  |  | transistors: extracted core, rest schematic |
+| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.032 |  |  | transistors: extracted core, rest schematic |
+| output common mode against vdd/2 | at most 100 mV | 0.50 | 1.07 | 2.23 | transistors: extracted core, rest schematic |
 | start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
-| phase-end outputs after settle's release | at most 1.6 mV | 0.142 | 0.125 | 0.157 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
-| summing nodes' common mode against vcmi after release | at most 50 mV | 0.62 | 0.50 | 0.75 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
-| held differential output | at most 10 mV | 0.006 | under 0.001 | under 0.001 | transistors: extracted core, rest schematic |
+| phase-end outputs over the last ten periods, from the third after settle's release | at most 1.6 mV | 0.626 | 0.538 | 0.722 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| summing nodes' common mode against vcmi after release | at most 50 mV | 0.01 | 0.33 | 0.39 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| held differential output | at most 10 mV | 0.062 | 0.394 | 0.663 | transistors: extracted core, rest schematic |
+| ripple at 50 kHz with mismatch, each of 24 runs, from ready | at most 2 mV | 0.711 |  |  | transistors: extracted core, rest schematic, mismatch |
+| phase-end difference with mismatch, same runs | at most 2 mV | 1.644 |  |  | transistors: extracted core, rest schematic, mismatch |
+| ripple at the end of the +5 mV gain run | at most 2 mV | 0.0046 | 0.0016 | 0.0129 | transistors: extracted core, rest schematic |
+| gain with rrl_en low | 31.04 to 32.96 V/V | 31.961 |  |  | transistors: extracted core, rest schematic |
+| integrator phase margin, differential / common mode | at least 60 deg | 78.9 / 73.3 | 77.6 / 74.1 | 79.9 / 71.9 | schematic block |
+| loop's share of the ripple removed each half period | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 | model |
+| ripple of a 4-sigma die at ready | at most 1 mV | 0.21 | 0.47 | 0.09 | model |
 | chop_ctrl testbench failures | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl unknown outputs after reset | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl routing and timing violations | 0 | 0 |  |  | routed block, slow and fast corners |
-| chop_ctrl setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 3.92 |  |  | routed block |
-| chop_ctrl hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.116 |  |  | routed block |
+| chop_ctrl setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 4.16 |  |  | routed block |
+| chop_ctrl hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 |  |  | routed block |
 
-Rows with one figure are taken at tt only, as the specification asks. The three rows above chop_ctrl's are the project's own, which R1, D1 and R7 of the design review added. The same CI run prints these figures too:
+Rows with one figure are taken at tt only, as the specification asks. The rows from the phase-end outputs after release down to the ripple of a 4-sigma die are the project's own, which R1, D1, R7, F2, F3 and the loop's design added. The same CI run prints these figures too:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain against the bridge's open-circuit imbalance (V/V) | 31.822 | 31.805 | 31.842 |
-| settling after each chopper edge to 0.1 %, no mismatch (us) | 7.69 | 7.69 | 7.69 |
+| gain against the bridge's open-circuit imbalance (V/V) | 31.848 | 31.829 | 31.870 |
+| settling after each chopper edge to 0.1 %, no mismatch (us) | 6.90 | 7.06 | 6.70 |
 | differential loop crossover, held (kHz) | 47.2 | 49.8 | 44.5 |
-| common-mode loop crossover (kHz) | 106 | 109 | 104 |
-| ready after the supply ramp (us) | 399.9 | 399.9 | 399.9 |
+| common-mode loop crossover (kHz) | 107 | 109 | 104 |
+| ready after the supply ramp (us) | 439.9 | 439.9 | 439.9 |
 | model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
 | model: loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
 | model: pseudo-resistor time constant (ms) | 12.4 | 12.6 | 11.7 |
+| model: ripple-reduction loop's time constant (us) | 32.9 | 38.1 | 28.4 |
 
 The offset row takes eight fixed-seed mismatch samples at typical process and 3.3 V, at -40, 27 and 105 C, and averages ten whole chopper periods. The noise row is an estimate from .noise with the choppers held, read at 50 kHz, because ngspice has no periodic noise analysis. The held rows run without mismatch, where the held operating point is symmetric. The model's figures come from its own block simulations at the same corner (the model bench of the CI run).
 
@@ -105,19 +114,19 @@ With mismatch the first stage's offset leaves the first stage as a DC current, w
 
 | over the 24 mismatched offset runs (tt, 3.3 V, 8 samples at -40, 27 and 105 C), from ready | loop on | loop off (rrl_en low) |
 |---|---|---|
-| ripple at 50 kHz, peak of the fundamental | «RIP_ON» | «RIP_OFF» |
-| outputs at the end of phase 1 against phase 2 | «PH_ON» | «PH_OFF» |
-| residual offset, averaged over ten whole periods | «VOS_ON» | «VOS_OFF» |
+| ripple at 50 kHz, peak of the fundamental | 0.064 to 0.711 mV | 0.27 to 31.4 mV (21 of 24 runs) |
+| outputs at the end of phase 1 against phase 2 | up to 1.644 mV | up to 65.5 mV |
+| residual offset, averaged over ten whole periods | up to 0.76 uV | up to 1.43 uV |
 
-The loop-on figures are CI's, the loop-off figures `make rrl-off` (the same runs with rrl_en low, same commit). Both are transistors with the extracted core and mismatch.
+The loop-on figures are CI's. The loop-off figures come from `make rrl-off` on commit f18b649, the same runs with rrl_en low, of which three stopped with a simulator error and 21 are counted (doc/recorded_runs.md). Both are transistors with the extracted core and mismatch.
 
 ![Offset and ripple over 24 mismatch samples](offset_spread.png)
 
 What the loop leaves is about the integrator's own input offset (0.27 mV sigma from its device areas, model), because the loop settles where its sense charge cancels that offset at every chopper edge. The phase-end outputs then differ by about twice that offset. Each half period the loop removes a share k of the ripple that is left, 0.231 at ss_cold, 0.262 at tt and 0.297 at ff_hot, which is a time constant of 38, 33 and 28 us (model, CI). A die at 4 sigma of the first stage's offset starts with about 69 mV of ripple when settle is released, and chop_ctrl raises ready 10 periods later, when the model leaves 0.47 mV of it at ss_cold and 0.09 mV at ff_hot.
 
-With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, «HALF_PH» at the output or «HALF_PH_IN» referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 7 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
+With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, 0.82 mV at the output or 26 uV referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 7 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
 
-An input step is taken by the loop for ripple until the integrator has seen the output settle. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after «REC_TT» us at tt, «REC_SS» us at ss_cold and «REC_FF» us at ff_hot, with up to «REC_PEAK» mV between them on the way (`make recovery`, extracted core, no mismatch).
+An input step is taken by the loop for ripple until the integrator has seen the output settle. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 150 us at tt, 170 us at ss_cold and 130 us at ff_hot, with up to 113 mV between them on the way (`make recovery` on commit f18b649, extracted core, no mismatch).
 
 The loop adds 5.1 uA (rrl_int 3.4 uA and rrl_gm 1.7 uA, block schematics) and about 0.1 nV/rtHz in quadrature to the held input noise. With the loop on the gain rises by about 0.08 % at tt, because the loop also takes out the part of each edge's settling that is still left at the end of a half period (gain with rrl_en low in the table above).
 
@@ -157,7 +166,7 @@ With hold high every chopper stays in phase 1 and the amplifier is a plain capac
 
 ## Supply current
 
-The current from vdd, vddd and the bias input together, averaged over whole chopper periods from ready, is «IDD» uA at tt (CI), excluding the bridge. The ripple-reduction loop takes 5.1 uA of it (block schematics).
+The current from vdd, vddd and the bias input together, averaged over whole chopper periods from ready, is 121.1 uA at tt (CI), excluding the bridge. The ripple-reduction loop takes 5.1 uA of it (block schematics).
 
 ## Gate stress
 

@@ -355,6 +355,33 @@ The pseudo-resistors hold the inputs within a millivolt of vcmi. Without the amp
 
 Run: `make f5`, schematic.
 
+## Recovery after a full-scale step
+
+benches/recovery.sp runs the whole circuit with the loop on and a balanced bridge, and steps +10 mV in behind the inp arms 11 periods after ready, inside a phase 1. runs/recovery.toml prints how long after the step the phase-end outputs take to agree within 1 mV again, and stays out of CI.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| time until the phase ends agree within 1 mV (us) | 149.9 | 169.9 | 129.9 |
+| largest phase-end difference after the step (mV) | 105.9 | 99.7 | 112.7 |
+| largest change of vi after the step (mV) | 127.7 | 134.9 | 121.7 |
+| phase-end difference before the step (mV) | 0.050 | 0.011 | 0.076 |
+
+The 320 mV output step passes Cs into the integrator in the half period where it lands, so the loop takes it for ripple: vi moves by about Cs/Cint of the step and rrl_gm then pushes a current that makes a ripple of about 50 mV, which the loop removes at its usual rate k, in 6.5 to 8.5 periods.
+
+Run: `make recovery` on commit f18b649, extracted core, no mismatch. That commit's chopping decks ran with ngspice's default truncation tolerance and a bias current ramped with the supply. The deck now runs with `trtol=1` and a constant bias current (doc/failures.md) and was not run again.
+
+## Ripple with the loop off over the 24 offset runs
+
+`make rrl-off` runs the offset bench on the 24 mismatch samples with rrl_en low, with the same windows from ready as CI's loop-on runs.
+
+| figure | loop off | loop on (CI) |
+|---|---|---|
+| ripple at 50 kHz, peak of the fundamental (mV) | 0.27 to 31.4 | 0.064 to 0.711 |
+| phase-end difference (mV) | up to 65.5 | up to 1.644 |
+| residual offset (uV) | up to 1.43 | up to 0.76 |
+
+Three of the 24 loop-off runs stopped with "timestep too small" (27 C sample 8 at 10 us, 105 C samples 3 and 4 at 360 us), so the loop-off column holds 21 runs. Run on commit f18b649, whose decks had ngspice's default truncation tolerance, which these stops led us to drop (doc/failures.md); it was not run again. Extracted core, mismatch.
+
 ## Not run
 
 The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. The hold and exit ran at ff_hot only.
