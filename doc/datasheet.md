@@ -98,15 +98,15 @@ The offset row takes eight fixed-seed mismatch samples at typical process and 3.
 
 ## Gain and input impedance
 
-The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, 31.99 on the extracted array at every corner. The amplifier's gain at its pins is 31.96 (CI, tt). The input capacitors are switched at 50 kHz, so each input presents about 1/(4 f Cin), 620 kohm a side, to the bridge. With the bridge's 2.5 kohm outputs this takes 0.4 % off the gain, and the gain against the bridge's open-circuit imbalance is 31.82 V/V at tt, 31.81 at ss_cold and 31.84 at ff_hot (CI, extracted core). Include this in the system's gain budget, or calibrate the whole channel.
+The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, 31.99 on the extracted array at every corner. The amplifier's gain at its pins is 31.99 (CI, tt). The input capacitors are switched at 50 kHz, so each input presents about 1/(4 f Cin), 620 kohm a side, to the bridge. With the bridge's 2.5 kohm outputs this takes 0.4 % off the gain, and the gain against the bridge's open-circuit imbalance is 31.85 V/V at tt, 31.83 at ss_cold and 31.87 at ff_hot (CI, extracted core). Include this in the system's gain budget, or calibrate the whole channel.
 
 ## Output
 
-At full scale (plus and minus 10 mV at the bridge) the differential output is plus and minus 320 mV, each output moving 160 mV from vdd/2. The output common mode lies within 2.3 mV of vdd/2 without mismatch (CI) and within 15 mV over the 24 mismatched offset runs of CI. The output range is vdd/2 plus or minus 0.25 V on each output, which leaves room for the ripple below.
+At full scale (plus and minus 10 mV at the bridge) the differential output is plus and minus 320 mV, each output moving 160 mV from vdd/2. The output common mode lies within 2.3 mV of vdd/2 without mismatch (CI) and within 24.2 mV over the 24 mismatched offset runs of CI. The output range is vdd/2 plus or minus 0.25 V on each output, which leaves room for the ripple below.
 
 ![Output at plus and minus full scale](fullscale_tt.png)
 
-The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge. The output settles within 0.1 % of its phase-end value 7.7 us after each edge (gain bench, CI, every corner). With the ripple-reduction loop running a sampler may take one sample in the last 2 us of each half period (next section). With rrl_en low it must average whole chopper periods, because with mismatch the two half periods differ.
+The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge (fullscale run of the CI of dca43ef, before the loop; not measured again). The output settles within 0.1 % of its phase-end value 6.7 to 7.1 us after each edge (gain bench, CI, every corner). With the ripple-reduction loop running a sampler may take one sample in the last 2 us of each half period (next section). With rrl_en low it must average whole chopper periods, because with mismatch the two half periods differ.
 
 ## Ripple with mismatch
 
