@@ -48,7 +48,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration's wall and CPU time, its children's included, goes to the log.
-signoff: setup layout logic-netlist
+signoff: setup layout logic-cosim
 	@mkdir -p build
 	@set -o pipefail; for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
@@ -57,7 +57,7 @@ signoff: setup layout logic-netlist
 		tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: cells layout rules logic-netlist pytest signoff
+test: cells layout rules logic-cosim pytest signoff
 
 clean:
 	rm -rf build
@@ -80,7 +80,7 @@ CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss
 
 .PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5 rrl-off
 
-crossings: setup layout logic-netlist
+crossings: setup layout logic-cosim
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
 	for cell_bench in chop_in:chop_in chop_fb:chop_fb capnet:ratio stage1:gain cmfb:cm_gm; do \
 		cell=$${cell_bench%%:*}; bench=$${cell_bench#*:}; \
@@ -123,8 +123,11 @@ r5:
 stress:
 	$(PYTHON) scripts/stress.py --folder $(REC)/stress_ff_hot
 
-# chop_ctrl's netlist of the kit's standard cells, for the benches that run it
-.PHONY: logic-netlist r4 r4-nominal r4-sample
+# chop_ctrl's gate-level netlist, compiled for d_cosim in the start-up bench, and typed
+# out as the kit's standard cells for the transistor-level start-up and R4 records
+.PHONY: logic-cosim logic-netlist startup-cells r4 r4-nominal r4-sample
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+logic-cosim: build/logic/chop_ctrl_cosim.vvp
 logic-netlist: build/logic/chop_ctrl.spice
 
 build/logic/chop_ctrl.v: rtl/chop_ctrl.sv flow/chop_ctrl/netlist.tcl
@@ -133,6 +136,15 @@ build/logic/chop_ctrl.v: rtl/chop_ctrl.sv flow/chop_ctrl/netlist.tcl
 
 build/logic/chop_ctrl.spice: build/logic/chop_ctrl.v scripts/verilog_spice.py setup
 	$(PYTHON) scripts/verilog_spice.py build/logic/chop_ctrl.v --out $@
+
+# Icarus warns about the cells' specify blocks, which -gno-specify drops anyway.
+build/logic/chop_ctrl_cosim.vvp: build/logic/chop_ctrl.v benches/logic/chop_ctrl_cosim.v
+	iverilog -g2012 -gno-specify -s chop_ctrl_cosim -o $@ benches/logic/chop_ctrl_cosim.v build/logic/chop_ctrl.v \
+		$(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v 2> build/logic/cosim.log || { cat build/logic/cosim.log; exit 1; }
+
+# the start-up bench with chop_ctrl's standard cells as transistors, at every corner
+startup-cells: setup layout logic-netlist
+	signoff sim runs/startup_cells.toml startup_cells -j $(JOBS) --out $(REC)/startup_cells
 
 # the model's long records: 0.1 to 10 Hz noise, full linearity, ripple approach over 8 samples at three temperatures
 model-records: extract
@@ -146,9 +158,9 @@ plots: setup
 		--offset $(PLOT_RUN)/offset --source "$(PLOT_SOURCE), tt, extracted core" \
 		--offset-source "$(PLOT_SOURCE), tt, 3.3 V, 8 samples at each temperature, extracted core" --out doc
 
-# R4: hold for 1 ms and exit through chop_ctrl at ff_hot, with the 10 Mohm bleed, without
-# mismatch and on one sample (run `signoff sim signoff/towchop.toml startup --corner ff_hot` first)
-R4_DECK ?= build/signoff/towchop.sim.startup/spec/startup/ff_hot
+# R4: hold for 1 ms and exit through chop_ctrl's standard cells at ff_hot, with the 10 Mohm bleed,
+# without mismatch and on one sample (run `make startup-cells` first)
+R4_DECK ?= $(REC)/startup_cells/spec/startup_cells/ff_hot
 R4_SEED ?= 1
 r4: r4-nominal r4-sample
 

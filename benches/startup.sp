@@ -1,8 +1,7 @@
-towchop start-up: supply ramp with +5 mV applied, chop_ctrl's standard cells drive chop_en and settle
+towchop start-up: supply ramp with +5 mV applied, chop_ctrl's gate-level netlist in Icarus drives chop_en and settle
 .param dlt={0.01/vdd}
 
 .include cells/towchop.spice
-.include build/logic/chop_ctrl.spice
 * supplies ramp from zero, so every node and both input plates start at vss
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 10u {vddd})
@@ -22,7 +21,16 @@ Vrrl rrls 0 pwl(0 0 10u {vddd})
 Rrrl rrls rrl_en 1k
 
 * sequencer on vddd, settle is released about 11 periods after en rises
-Xctrl clk rst_n en hold chop_en settle ready vddd 0 chop_ctrl
+* The synthesised netlist runs in Icarus with zero-delay gates. Its outputs
+* leave through 1 kohm with 1 ns edges, as the other benches drive the ports.
+.model ctrl_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chop_ctrl_cosim.vvp"]
+.model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+Actrl_in [clk rst_n en hold] [clk_d rst_n_d en_d hold_d] ctrl_in
+Actrl [clk_d rst_n_d en_d hold_d] [chop_en_d settle_d ready_d] ctrl_logic
+Actrl_out [chop_en_d settle_d ready_d] [chop_en_s settle_s ready] ctrl_out
+Rchop chop_en_s chop_en 1k
+Rsettle settle_s settle 1k
 
 * bridge at +5 mV
 R1 vdd inp {5k*(1-dlt/2)}
@@ -34,12 +42,12 @@ Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 20n 500u
+tran 100n 500u
 wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

@@ -1,0 +1,45 @@
+towchop start-up: supply ramp with +5 mV applied, chop_ctrl's standard cells drive chop_en and settle
+.param dlt={0.01/vdd}
+
+.include cells/towchop.spice
+.include build/logic/chop_ctrl.spice
+* supplies ramp from zero, so every node and both input plates start at vss
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vddd vddd 0 pwl(0 0 10u {vddd})
+Ib vdd ibias 5u
+Rib vdd ibias 10meg
+
+* clock, reset, enable and hold through 1 kohm
+Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
+Rclk clks clk 1k
+Vrst rsts 0 pwl(0 0 12u 0 12.01u {vddd})
+Rrst rsts rst_n 1k
+Ven ens 0 pwl(0 0 15u 0 15.01u {vddd})
+Ren ens en 1k
+Vhold holds 0 0
+Rhold holds hold 1k
+Vrrl rrls 0 pwl(0 0 10u {vddd})
+Rrrl rrls rrl_en 1k
+
+* sequencer on vddd, settle is released about 11 periods after en rises
+Xctrl clk rst_n en hold chop_en settle ready vddd 0 chop_ctrl
+
+* bridge at +5 mV
+R1 vdd inp {5k*(1-dlt/2)}
+R2 inp 0 {5k*(1+dlt/2)}
+R3 vdd inn {5k*(1+dlt/2)}
+R4 inn 0 {5k*(1-dlt/2)}
+
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+CLp outp 0 2p
+CLn outn 0 2p
+
+.options method=gear reltol=1e-4 trtol=1
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+tran 20n 500u
+wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+.endc
+.end

@@ -237,9 +237,23 @@ The gain holds with the ripple on top: averaged over whole periods it moves by 0
 
 Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/offset/tt_temp_27.0_sample_19 --corner ss_cold --vin 0.01 --stop 1m --folder /tmp/towchop_rec/e1`, after `make spreads`), extracted core.
 
+## Start-up with chop_ctrl's standard cells
+
+`make startup-cells` runs the start-up bench with chop_ctrl's synthesised netlist typed out as the kit's transistor-level standard cells (benches/startup_cells.sp, 49 cells on vddd), which drive chop_en and settle with nothing between them and the amplifier. CI runs the same bench with that netlist in Icarus instead. The deck keeps the numerics that the standard cells need: gear, `trtol=1`, a 20 ns tmax and ngspice's default solver.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| start-up, supply ramp to settled output (us) | 279.9 | 279.9 | 279.89 |
+| ready after the supply ramp (us) | 439.9 | 439.9 | 439.89 |
+| phase ends apart over the ten periods from the third after release (mV) | 0.626 | 0.538 | 0.722 |
+| summing nodes' common mode against vcmi (mV) | 0.010 | 0.325 | 0.393 |
+| run time (minutes, one core, three runs side by side) | 23.8 | 36.9 | 24.3 |
+
+The sequence times are those of the Icarus runs in CI, so the gate-level netlist runs the same sequence on the transistors at 1.08 V and -40 C. Run: `make startup-cells` on the commit that adds this record, whose cells are those of commit 351bbbd, extracted core, no mismatch.
+
 ## Hold and exit through chop_ctrl at ff_hot
 
-`make r4` (scripts/r4_hold.py) takes signoff's own ff_hot deck and netlist of the start-up bench, in which chop_ctrl's synthesised netlist of the kit's standard cells drives chop_en and settle, parks the pseudo-resistors and adds the 10 Mohm bleed of `make r2`, so that 1 ms of hold stands for about ten bleed time constants. The bridge is at +5 mV. hold rises at 495 us, chop_ctrl stops the choppers at 560 us and starts them again with settle at 1560 us, and releases settle at 1720 us. The phase ends are compared over the start-up bench's window after each release (the ten periods that end twelve periods after it). The mismatch run is the same deck with the corner libraries' mismatch sections and seed 1.
+`make r4` (scripts/r4_hold.py) takes signoff's own ff_hot deck and netlist of `make startup-cells`, in which chop_ctrl's synthesised netlist of the kit's standard cells drives chop_en and settle, parks the pseudo-resistors and adds the 10 Mohm bleed of `make r2`, so that 1 ms of hold stands for about ten bleed time constants. The bridge is at +5 mV. hold rises at 495 us, chop_ctrl stops the choppers at 560 us and starts them again with settle at 1560 us, and releases settle at 1720 us. The phase ends are compared over the start-up bench's window after each release (the ten periods that end twelve periods after it). The mismatch run is the same deck with the corner libraries' mismatch sections and seed 1.
 
 | figure | no mismatch | seed 1 |
 |---|---|---|
@@ -254,7 +268,7 @@ Without mismatch the outputs at the two phase ends agree within 1.14 mV after th
 
 Parking the pseudo-resistors leaves the node between each pair (rmp, rmn) joined to capacitors only, so ngspice finds the first point of this copy by its transient fallback instead of an operating point. Every supply is at zero then, and the copies of `make r2` and `make e1` have the same node.
 
-Run: `make r4` (after `signoff sim signoff/towchop.toml startup --corner ff_hot`), extracted core, 4949 s of CPU for both runs. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
+Run: `make r4` (after the start-up bench's ff_hot run, which is now `make startup-cells`), extracted core, 4949 s of CPU for both runs. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
 
 ## The model's long records
 
