@@ -89,7 +89,7 @@ benches/logic/ holds a self-checking Icarus testbench around a cycle model of th
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 351bbbd (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with every spec item met and the four planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
+Every figure below comes from the `.ci/run` on a clean clone of commit 19fdb9c (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with every spec item met and the four planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -104,14 +104,14 @@ Every figure below comes from the `.ci/run` on a clean clone of commit 351bbbd (
 | ripple without mismatch (stretch) | at most 30 mV | 0.020 | | |
 | fullscale, +10 and -10 mV | at most 3 % | 0.032 | | |
 | output_cm | at most 100 mV | 0.50 | 1.07 | 2.23 |
-| startup, with chop_ctrl's standard cells | at most 500 us | 279.9 | 279.9 | 279.9 |
+| startup, with chop_ctrl's gate-level netlist in Icarus | at most 500 us | 279.9 | 279.9 | 279.9 |
 | logic_bench, testbench failures | 0 | 0 | | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 | flow_violations | 0 | 0 | | |
 | flow_setup_slack, worst of slow and fast | at least 0 ns | 4.16 | | |
 | flow_hold_slack, worst of slow and fast | at least 0 ns | 0.119 | | |
-| settle_phase, phase-end outputs over the last ten periods, from the third after release (own row) | at most 1.6 mV | 0.626 | 0.538 | 0.722 |
-| input_cm, summing nodes against vcmi over the same periods (own row) | at most 50 mV | 0.01 | 0.33 | 0.39 |
+| settle_phase, phase-end outputs over the last ten periods, from the third after release (own row) | at most 1.6 mV | 0.499 | 0.385 | 0.691 |
+| input_cm, summing nodes against vcmi over the same periods (own row) | at most 50 mV | 0.01 | 0.55 | 0.39 |
 | held_output, held differential output (own row) | at most 10 mV | 0.062 | 0.394 | 0.663 |
 | ripple_mismatch, 50 kHz ripple of each of the 24 offset runs from ready (own row) | at most 2 mV | 0.711 (worst, tt temp=-40 sample 1) | | |
 | phase_end_mismatch, phase-end difference of the same runs (own row) | at most 2 mV | 1.644 (worst, tt temp=-40 sample 1) | | |
@@ -139,13 +139,13 @@ The same run prints figures that no row judges:
 | model: periods from release until a 4-sigma die is under 1 mV | 8 | 9 | 7 |
 | model: ripple left by the integrator's offset at 3 sigma, and by chop_rrl's injection (mV) | 0.81 and 0.023 | 0.78 and 0.020 | 0.83 and 0.026 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read, as before the loop, over the last ten periods of the 500 us start-up bench, from the third period after settle's release. The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, which ended at 480 us). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
+The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read, as before the loop, over the last ten periods of the 500 us start-up bench, from the third period after settle's release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus. With the same netlist as the kit's standard cells (`make startup-cells`) the sequence times are the same and the phase ends lie 0.626, 0.538 and 0.722 mV apart. Every other figure is the same as in the CI run of commit 351bbbd at this table's rounding, because no other bench changed. The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, which ended at 480 us). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 52.5 minutes on 8 cores and about 231 core-minutes (`make demo` shared the machine for its last 7 minutes), of which towchop's configuration took 2999 s of wall time and 228 core-minutes. That is well over the 30 minutes that CI aims at, and stands in signoff/pending: the 24 offset runs now last 22 periods each (two of settle, ten to ready, ten averaged) at about 3.5 minutes, and the start-up bench with chop_ctrl's standard cells takes 19 to 30 minutes a corner, longest at ss_cold. The faster simulator settings that were tried stopped runs with "timestep too small" (doc/failures.md).
+Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 25.7 minutes on 8 cores and 142.5 core-minutes, of which towchop's configuration took 1398 s of wall time and 139 core-minutes. Its transient runs took 75.8 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 3.2 minutes each), 28.3 for the four gain runs, 10.6 for the three start-up runs, 7.1 for the full-scale run and 6.1 for the ripple and supply runs. The start-up bench used to run chop_ctrl's standard cells as transistors for 19 to 33 minutes a corner, which set CI's critical path. It now runs their gate-level netlist in Icarus in under 4 minutes a corner. CI's aim of about 100 core-minutes is still missed, and stands in signoff/pending. Looser time steps would take an offset run from about 3.8 to 2.1 minutes, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, and the trapezoidal method) lost a few runs in a hundred to "timestep too small" (doc/failures.md).
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, three rows for what the plan still has to build (the input-impedance boost, the power-down and the drawing of the rest of the amplifier), and a row for CI's time.
+doc/recorded_runs.md keeps the runs outside CI with their commands: the start-up bench with chop_ctrl's standard cells as transistors, the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, three rows for what the plan still has to build (the input-impedance boost, the power-down and the drawing of the rest of the amplifier), and a row for CI's time.
 
 ![Differential output at tt](doc/output_tt.png)
 

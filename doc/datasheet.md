@@ -4,7 +4,7 @@ towchop amplifies the differential output of a resistive bridge by 32 with at mo
 
 A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it resets the capacitors after enable and after every hold, and tells the system when the output is valid.
 
-Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised netlist as the kit's standard cells. "CI" means the `.ci/run` on a clean clone of commit 351bbbd.
+Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised gate-level netlist in Icarus. "CI" means the `.ci/run` on a clean clone of commit 19fdb9c, whose figures outside the start-up bench are those of commit 351bbbd's CI at this sheet's rounding, because only that bench changed.
 
 ## Operating conditions
 
@@ -63,9 +63,9 @@ chop_ctrl:
 | output ripple without mismatch (stretch) | at most 30 mV | 0.020 |  |  | transistors: extracted core, rest schematic |
 | full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.032 |  |  | transistors: extracted core, rest schematic |
 | output common mode against vdd/2 | at most 100 mV | 0.50 | 1.07 | 2.23 | transistors: extracted core, rest schematic |
-| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
-| phase-end outputs over the last ten periods, from the third after settle's release | at most 1.6 mV | 0.626 | 0.538 | 0.722 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
-| summing nodes' common mode against vcmi after release | at most 50 mV | 0.01 | 0.33 | 0.39 | transistors: extracted core, rest schematic, chop_ctrl's standard cells |
+| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
+| phase-end outputs over the last ten periods, from the third after settle's release | at most 1.6 mV | 0.499 | 0.385 | 0.691 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
+| summing nodes' common mode against vcmi after release | at most 50 mV | 0.01 | 0.55 | 0.39 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
 | held differential output | at most 10 mV | 0.062 | 0.394 | 0.663 | transistors: extracted core, rest schematic |
 | ripple at 50 kHz with mismatch, each of 24 runs, from ready | at most 2 mV | 0.711 |  |  | transistors: extracted core, rest schematic, mismatch |
 | phase-end difference with mismatch, same runs | at most 2 mV | 1.644 |  |  | transistors: extracted core, rest schematic, mismatch |
@@ -156,7 +156,7 @@ chop_ctrl passes en and hold through two-register synchronisers. After en rises 
 | running | 1 | 0 | 1 | 0 | 1 |
 | held | 1 | 1 | 0 | 0 | 0 |
 
-In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 440 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready follows 10 periods later for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised netlist of the kit's standard cells on vddd, with nothing between it and the amplifier.
+In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 440 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready follows 10 periods later for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised gate-level netlist in Icarus, whose outputs drive chop_en and settle through 1 kohm with 1 ns edges. The same netlist as the kit's transistor-level standard cells on vddd, with nothing between it and the amplifier, gives the same times at every corner (`make startup-cells`, doc/recorded_runs.md), and phase ends 0.626, 0.538 and 0.722 mV apart at tt, ss_cold and ff_hot.
 
 rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs within four periods.
 
