@@ -23,6 +23,8 @@ Rrrl rrls rrl_en 1k
 * sequencer on vddd, settle is released about 11 periods after en rises
 * The synthesised netlist runs in Icarus with zero-delay gates. Its outputs
 * leave through 1 kohm with 1 ns edges, as the other benches drive the ports.
+* The bridges switch at half the corner's vddd and drive its full level from
+* time zero, while the supply itself ramps over the first 10 us.
 .model ctrl_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chop_ctrl_cosim.vvp"]
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)

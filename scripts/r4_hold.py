@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Hold and exit through chop_ctrl: the ff_hot start-up deck with 10 Mohm rhigh in place of the pseudo-resistors.
 
-The copy starts from signoff's own deck and netlist of the start-up bench, so
-chop_ctrl's standard cells drive chop_en and settle as in CI. hold is asserted
+The copy starts from signoff's own deck and netlist of the start-up bench with
+chop_ctrl's standard cells (make startup-cells), so those cells drive chop_en and
+settle. hold is asserted
 once the start-up bench's window after settle's release has passed, for 1 ms
 (about ten bleed time constants), and released. chop_ctrl then runs its own
 settle. The phase ends are compared over the same ten periods after both
