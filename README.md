@@ -141,7 +141,7 @@ The same run prints figures that no row judges:
 
 The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read, as before the loop, over the last ten periods of the 500 us start-up bench, from the third period after settle's release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus. With the same netlist as the kit's standard cells (`make startup-cells`) the sequence times are the same and the phase ends lie 0.626, 0.538 and 0.722 mV apart. Every other figure is the same as in the CI run of commit 351bbbd at this table's rounding, because no other bench changed. The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, which ended at 480 us). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 25.7 minutes on 8 cores and 142.5 core-minutes, of which towchop's configuration took 1398 s of wall time and 139 core-minutes. Its transient runs took 75.8 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 3.2 minutes each), 28.3 for the four gain runs, 10.6 for the three start-up runs, 7.1 for the full-scale run and 6.1 for the ripple and supply runs. The start-up bench used to run chop_ctrl's standard cells as transistors for 19 to 33 minutes a corner, which set CI's critical path. It now runs their gate-level netlist in Icarus in under 4 minutes a corner. CI's aim of about 100 core-minutes is still missed, and stands in signoff/pending. Looser time steps would take an offset run from about 3.8 to 2.1 minutes, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, and the trapezoidal method) lost a few runs in a hundred to "timestep too small" (doc/failures.md).
+Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 25.7 minutes on 8 cores and 142.5 core-minutes, of which towchop's configuration took 1398 s of wall time and 139 core-minutes. A second clean-clone run, of commit cfaff77 (a deck comment and a docstring later), gave the same figures to the last digit in 25.7 minutes and 149.9 core-minutes, so the machine moves the CPU time by about 5 %. Its transient runs took 75.8 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 3.2 minutes each), 28.3 for the four gain runs, 10.6 for the three start-up runs, 7.1 for the full-scale run and 6.1 for the ripple and supply runs. The start-up bench used to run chop_ctrl's standard cells as transistors for 19 to 33 minutes a corner, which set CI's critical path. It now runs their gate-level netlist in Icarus in under 4 minutes a corner. CI's aim of about 100 core-minutes is still missed, and stands in signoff/pending. Looser time steps would take an offset run from about 3.8 to 2.1 minutes, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, and the trapezoidal method) lost a few runs in a hundred to "timestep too small" (doc/failures.md).
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 
