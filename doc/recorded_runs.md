@@ -249,7 +249,7 @@ Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/off
 | summing nodes' common mode against vcmi (mV) | 0.010 | 0.325 | 0.393 |
 | run time (minutes, one core, three runs side by side) | 23.8 | 36.9 | 24.3 |
 
-The sequence times are those of the Icarus runs in CI, so the gate-level netlist runs the same sequence on the transistors at 1.08 V and -40 C. Run: `make startup-cells` on the commit that adds this record, whose cells are those of commit 351bbbd, extracted core, no mismatch.
+The sequence times agree within 10 ns with those of the Icarus runs in CI (commit 19fdb9c), so the gate-level netlist runs the same sequence on the transistors at 1.08 V and -40 C. Run: `make startup-cells` on the commit that adds this record, whose cells are those of commit 351bbbd, extracted core, no mismatch.
 
 ## Hold and exit through chop_ctrl at ff_hot
 
