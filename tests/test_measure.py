@@ -252,6 +252,27 @@ def test_edge_settling_bad_input_fails():
         measure.edge_settling(t, 0 * y, edges, 1e-3, 50e-9)
 
 
+@pytest.mark.parametrize("kicks", [(0.2, -0.05), (-0.05, 0.2)])
+def test_edge_kick_worst_in_both_orders(kicks):
+    t, y, edges, _ = kicked_record(*kicks)
+    assert measure.edge_kick(t, y, edges, 50e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_edge_kick_sign_counts_as_magnitude():
+    t, y, edges, _ = kicked_record(-0.3, 0.1)
+    assert measure.edge_kick(t, y, edges, 50e-9) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_edge_kick_bad_input_fails():
+    t, y, edges, _ = kicked_record(0.2, 0.2)
+    with pytest.raises(ValueError, match="two clock edges"):
+        measure.edge_kick(t, y, edges[:1], 50e-9)
+    with pytest.raises(ValueError, match="guard"):
+        measure.edge_kick(t, y, edges, PERIOD)
+    with pytest.raises(ValueError):
+        measure.edge_kick(t, y[:-1], edges, 50e-9)
+
+
 def test_settling_time_never_settled_fails():
     t = np.linspace(0, 10, 101)
     with pytest.raises(ValueError, match="never settled"):

@@ -73,6 +73,8 @@ def test_gain_known_answer(tmp_path):
     # the 2 mV output offset cancels between the steps; the ripple averages out
     assert figures["gain"] == pytest.approx(31.0, rel=1e-4)
     assert figures["gain_bridge"] == pytest.approx(31.0 / 1.005, rel=1e-4)
+    # the pins carry 1/1.005 of the open-circuit imbalance
+    assert figures["loss_pct"] == pytest.approx(100 * (1 - 1 / 1.005), rel=1e-3)
     assert figures["vocm_err_mv"] == pytest.approx(30.0, rel=1e-3)
     # the +5 mV run's ripple, a 50 mV sine
     assert figures["ripple_mv"] == pytest.approx(50.0, rel=1e-3)
@@ -110,6 +112,29 @@ def test_gain_edge_settling_worst_in_both_orders(tmp_path, kicks):
     write(tmp_path / "gain_neg.txt", negative)
     # the larger kick, 40 % of the level, decays into 0.1 % in tau ln(400)
     assert post.gain(tmp_path)["t_edge_us"] == pytest.approx(tau * np.log(400) * 1e6, rel=1e-2)
+
+
+@pytest.mark.parametrize("pins, loss", [(1.002, 0.2), (0.998, 0.2)])
+def test_gain_loss_is_a_magnitude(tmp_path, pins, loss):
+    t = time_grid()
+    write(tmp_path / "gain_pos.txt", record(t, 5e-3 * pins, 0.16, vopen=5e-3))
+    write(tmp_path / "gain_neg.txt", record(t, -5e-3 * pins, -0.16, vopen=-5e-3))
+    assert post.gain(tmp_path)["loss_pct"] == pytest.approx(loss, rel=1e-3)
+
+
+def test_gain_kick_from_the_positive_run(tmp_path):
+    t = time_grid(points=4000)
+    tau = 0.3e-6
+    positive = record(t, 5e-3, 0.0)
+    negative = record(t, -5e-3, 0.0)
+    for columns, level, kicks in ((positive, 0.16, (0.25, 0.1)), (negative, -0.16, (0.5, 0.5))):
+        out = kicked(t, level, kicks, tau)
+        columns["v(outp)"] = VDD / 2 + out / 2
+        columns["v(outn)"] = VDD / 2 - out / 2
+    write(tmp_path / "gain_pos.txt", positive)
+    write(tmp_path / "gain_neg.txt", negative)
+    # a quarter of 0.16 V after the rising edges; the -5 mV run's larger kicks are not read
+    assert post.gain(tmp_path)["kick_mv"] == pytest.approx(40.0, rel=1e-2)
 
 
 def test_gain_refuses_swapped_bridge(tmp_path):

@@ -373,6 +373,29 @@ def edge_settling(t, y, t_edges, rel_tolerance, guard):
     return longest
 
 
+
+def edge_kick(t, y, t_edges, guard):
+    """Largest |y - phase-end value| after any clock edge, over the half periods that t_edges bound.
+
+    Each half period's settled value is y at `guard` before the next edge, as
+    in edge_settling. Raises ValueError for fewer than two edges or a guard
+    not shorter than every half period.
+    """
+    t, y = _trace(t, y)
+    edges = np.sort(_edges(t_edges, t))
+    if len(edges) < 2:
+        raise ValueError("need at least two clock edges")
+    if guard <= 0 or guard >= np.min(np.diff(edges)):
+        raise ValueError(f"guard {guard!r} must be positive and shorter than every half period")
+    largest = 0.0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        end = stop - guard
+        final = float(np.interp(end, t, y))
+        _, values = _segment(t, y, start, end)
+        largest = max(largest, float(np.max(np.abs(values - final))))
+    return largest
+
+
 # noise
 
 def _log_interp(f0, freq, values, what):

@@ -107,7 +107,8 @@ def clock_edges_all(data):
 def steps(folder, positive, negative, extra=()):
     """Differential output and input, averaged over whole periods, for both signs.
 
-    Each entry is (output, input, output common mode, {extra name: average}, edge settling).
+    Each entry is (output, input, output common mode, {extra name: average}, edge settling,
+    ripple, edge kick).
     """
     result = []
     for name in (positive, negative):
@@ -126,13 +127,14 @@ def steps(folder, positive, negative, extra=()):
         window = clock_edges_all(data)
         window = window[(window >= start - 1e-12) & (window <= stop + 1e-12)]
         settle = measure.edge_settling(t, out, window, EDGE_TOLERANCE, EDGE_GUARD)
+        kick = measure.edge_kick(t, out, window, EDGE_GUARD)
         ripple = measure.tone_amplitude(t, out, edges, PERIODS)
-        result.append((average, inp, common, others, settle, ripple))
+        result.append((average, inp, common, others, settle, ripple, kick))
     return result
 
 
 def gain(folder):
-    (out_p, in_p, cm_p, bridge_p, settle_p, ripple_p), (out_n, in_n, cm_n, bridge_n, settle_n, _) = steps(
+    (out_p, in_p, cm_p, bridge_p, settle_p, ripple_p, kick_p), (out_n, in_n, cm_n, bridge_n, settle_n, _, _) = steps(
         folder, "gain_pos.txt", "gain_neg.txt", extra=("v(bp)", "v(bn)")
     )
     if in_p <= 0 or in_n >= 0:
@@ -146,6 +148,8 @@ def gain(folder):
     return {
         "gain": (out_p - out_n) / (in_p - in_n),
         "gain_bridge": (out_p - out_n) / (open_p - open_n),
+        "loss_pct": abs(1 - (in_p - in_n) / (open_p - open_n)) * 100,
+        "kick_mv": kick_p * 1e3,
         "vocm_err_mv": abs(cm_err) * 1e3,
         "t_edge_us": max(settle_p, settle_n) * 1e6,
         "ripple_mv": ripple_p * 1e3,
@@ -153,7 +157,7 @@ def gain(folder):
 
 
 def fullscale(folder):
-    (out_p, in_p, _, _, _, _), (out_n, in_n, _, _, _, _) = steps(folder, "full_pos.txt", "full_neg.txt")
+    (out_p, in_p, *_), (out_n, in_n, *_) = steps(folder, "full_pos.txt", "full_neg.txt")
     if in_p <= 0 or in_n >= 0:
         raise ValueError(f"bridge inputs have the wrong signs ({in_p}, {in_n})")
     errors = {"pos": out_p / (GAIN * in_p) - 1, "neg": out_n / (GAIN * in_n) - 1}
