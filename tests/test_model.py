@@ -103,6 +103,34 @@ def test_bridge_gain_with_the_switched_input_resistance():
     assert model.bridge_gain(32, 2.5e3, 8e-12, 50e3) == pytest.approx(32 * 625 / 627.5)
 
 
+
+def test_boost_leaves_the_plate_and_cpf_to_the_bridge():
+    # 8 pF of Cin, 0.25 pF of Cpf at G = 32 and 0.1 pF of plate: 0.35 pF switched
+    assert model.switched_capacitance(8e-12, 0.1e-12, 0.25e-12, 32) == pytest.approx(0.35e-12)
+    # without Cpf the plate adds to Cin
+    assert model.switched_capacitance(8e-12, 0.1e-12, 0, 32) == pytest.approx(8.1e-12)
+
+
+def test_bridge_loss_known_answers():
+    # 8 pF: 625 kohm against 2.5 kohm, 0.398 %; 0.35 pF: 14.3 Mohm, 0.0175 %
+    assert model.bridge_loss(2.5e3, 8e-12, 50e3) == pytest.approx(2.5 / 627.5)
+    assert model.bridge_loss(2.5e3, 0.35e-12, 50e3) == pytest.approx(2.5e3 / (2.5e3 + 1 / (4 * 50e3 * 0.35e-12)))
+    assert model.bridge_loss(2.5e3, 0.35e-12, 50e3) == pytest.approx(1.75e-4, rel=1e-3)
+
+
+def test_bridge_loss_refuses_an_overboost():
+    with pytest.raises(ValueError, match="not positive"):
+        model.bridge_loss(2.5e3, model.switched_capacitance(8e-12, 0, 0.5e-12, 32), 50e3)
+
+
+def test_boost_loop_gain_known_answers():
+    # one unit of 32: 32/33 with no plate parasitic, lower with it
+    assert model.boost_loop_gain(0.25e-12, 32, 8e-12, 0) == pytest.approx(32 / 33)
+    assert model.boost_loop_gain(0.25e-12, 32, 8e-12, 0.25e-12) == pytest.approx(32 / 34)
+    # two units: the loop gains more than it loses
+    assert model.boost_loop_gain(0.5e-12, 32, 8e-12, 0.1e-12) == pytest.approx(16 / 8.6)
+
+
 # noise terms
 
 def test_bridge_noise_of_four_5k_arms_at_300_k():

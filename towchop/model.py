@@ -100,6 +100,28 @@ def bridge_gain(gain, r_source, cin, f_chop):
     return gain * r_in / (r_in + r_source)
 
 
+def switched_capacitance(cin, cplate, cpf, gain):
+    """C_sw = Cin + Cplate + Cpf (1 - G), the charge per volt that the bridge moves at an edge.
+
+    Cpf's far side follows the output, G times the plate's step, so with G Cpf near
+    Cin the bridge only supplies Cplate + Cpf.
+    """
+    return cin + cplate + cpf * (1 - gain)
+
+
+def bridge_loss(r_source, c_switched, f_chop):
+    """1 - V_pins / V_open = R_source / (R_source + R_in), R_in from the switched capacitance"""
+    if c_switched <= 0:
+        raise ValueError("the boost returns more charge than the bridge moves: switched capacitance not positive")
+    r_in = input_resistance(c_switched, f_chop)
+    return r_source / (r_source + r_in)
+
+
+def boost_loop_gain(cpf, gain, cin, cplate):
+    """Cpf G / (Cin + Cplate + Cpf): the plate's own step, returned through the output and Cpf"""
+    return cpf * gain / (cin + cplate + cpf)
+
+
 # residual offset
 
 def offset_injection(dq, r_source, f_chop):
