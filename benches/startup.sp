@@ -1,12 +1,13 @@
-towchop start-up: supply ramp with +5 mV applied, chop_ctrl's gate-level netlist in Icarus drives chop_en and settle
+towchop start-up: supply ramp in power-down with +5 mV applied, then a wake on en; chop_ctrl's gate-level netlist in Icarus drives pd, chop_en and settle
 .param dlt={0.01/vdd}
 
 .include cells/towchop.spice
-* supplies ramp from zero, so every node and both input plates start at vss
+* supplies ramp from zero with en low, so the ramp runs in power-down
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 10u {vddd})
-Ib vdd ibias 5u
-Rib vdd ibias 10meg
+
+* bias source, 5 uA and 10 Mohm, off with pd as the chip's bias generator is
+Bib vdd ibias i = (1 - min(max(v(pd)/{vddd}, 0), 1)) * (5u + v(vdd, ibias)/10meg)
 
 * clock, reset, enable and hold through 1 kohm
 Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
@@ -20,7 +21,7 @@ Rhold holds hold 1k
 Vrrl rrls 0 pwl(0 0 10u {vddd})
 Rrrl rrls rrl_en 1k
 
-* sequencer on vddd, settle is released about 11 periods after en rises
+* sequencer on vddd: pd falls about 3 periods after en rises, settle is released 8 periods later
 * The synthesised netlist runs in Icarus with zero-delay gates. Its outputs
 * leave through 1 kohm with 1 ns edges, as the other benches drive the ports.
 * The bridges switch at half the corner's vddd and drive its full level from
@@ -29,8 +30,9 @@ Rrrl rrls rrl_en 1k
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chop_ctrl_cosim.vvp"]
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 Actrl_in [clk rst_n en hold] [clk_d rst_n_d en_d hold_d] ctrl_in
-Actrl [clk_d rst_n_d en_d hold_d] [chop_en_d settle_d ready_d] ctrl_logic
-Actrl_out [chop_en_d settle_d ready_d] [chop_en_s settle_s ready] ctrl_out
+Actrl [clk_d rst_n_d en_d hold_d] [pd_d chop_en_d settle_d ready_d] ctrl_logic
+Actrl_out [pd_d chop_en_d settle_d ready_d] [pd_s chop_en_s settle_s ready] ctrl_out
+Rpd pd_s pd 1k
 Rchop chop_en_s chop_en 1k
 Rsettle settle_s settle 1k
 
@@ -40,7 +42,7 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vdd inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
@@ -48,8 +50,8 @@ CLn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+save v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 tran 100n 500u
-wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+wrdata startup.txt v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

@@ -240,14 +240,15 @@ def test_supply_window_before_ready_fails(tmp_path):
         post.supply(tmp_path)
 
 
-def startup_record(t, tau=30e-6, release=2.25 * PERIOD, ready_at=6.25 * PERIOD):
-    """Supply ramp, an output settling with tau, and chop_ctrl's settle and ready at 1.2 V."""
+def startup_record(t, tau=30e-6, release=2.25 * PERIOD, ready_at=6.25 * PERIOD, wake=0.5 * PERIOD):
+    """Supply ramp, an output settling with tau, and chop_ctrl's pd, settle and ready at 1.2 V."""
     vdd = np.minimum(t / 10e-6, 1.0) * VDD
     out = 0.16 * (1 - np.exp(-t / tau))
     return {
         "time": t,
         "v(vdd)": vdd,
         "v(clk)": clock(t),
+        "v(pd)": np.where(t < wake, np.minimum(t / 10e-6, 1.0) * 1.2, 0.0),
         "v(settle)": np.where(t < release, np.minimum(t / 10e-6, 1.0) * 1.2, 0.0),
         "v(ready)": np.where(t < ready_at, 0.0, 1.2),
         "v(outp)": VDD / 2 + out / 2,
@@ -267,8 +268,9 @@ def test_startup_known_answer(tmp_path):
     settled = tau * np.log(100)
     assert settled < figures["t_start_us"] * 1e-6 <= settled + 2 * PERIOD
     assert figures["xcm_dev_mv"] == pytest.approx(20.0, rel=1e-3)
-    # counted from where vdd first passes 1 %
+    # counted from where vdd first passes 1 %, and the wake from pd's fall
     ramp = t[np.argmax(t / 10e-6 > 0.01)]
+    assert figures["t_wake_us"] == pytest.approx(figures["t_start_us"] + (ramp - 0.5 * PERIOD) * 1e6, abs=0.1)
     assert figures["ready_us"] == pytest.approx((6.25 * PERIOD - ramp) * 1e6, abs=0.1)
     # the record ends on the falling edge at 20 periods, which is not seen, so
     # the last ten whole periods end at 10 to 19 periods
@@ -298,13 +300,39 @@ def test_startup_ten_periods_after_release(tmp_path):
     write(tmp_path / "startup.txt", startup_record(t))
     early = post.startup(tmp_path)
     write(tmp_path / "startup.txt", startup_record(t, release=8.25 * PERIOD))
-    assert post.startup(tmp_path) == early
+    assert post.startup(tmp_path) == pytest.approx(early, rel=1e-12)
 
 
 def test_startup_window_before_release_fails(tmp_path):
     t = time_grid(periods=20)
     write(tmp_path / "startup.txt", startup_record(t, release=9.25 * PERIOD))
     with pytest.raises(ValueError, match="before"):
+        post.startup(tmp_path)
+
+
+@pytest.mark.parametrize("early, late", [(0.1, -0.03), (-0.1, 0.03)])
+def test_startup_input_cm_one_period_after_release(tmp_path, early, late):
+    # release at 2.25 periods: the period read runs from 4 to 5 periods, so the early offset is not seen
+    t = time_grid(periods=20)
+    columns = startup_record(t)
+    columns["v(xdut.xp)"] = 1.1 + np.where(t < 3.5 * PERIOD, early, late)
+    columns["v(xdut.xn)"] = 1.1 + np.where(t < 3.5 * PERIOD, early, late) + np.where(t < 5.1 * PERIOD, 0.0, 0.2)
+    write(tmp_path / "startup.txt", columns)
+    assert post.startup(tmp_path)["xcm_dev_mv"] == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"wake": 30 * PERIOD}, "fall exactly once"),
+        ({"wake": -1.0}, "fall exactly once"),
+        ({"wake": 3 * PERIOD}, "before pd falls"),
+    ],
+)
+def test_startup_wake_fails(tmp_path, change, message):
+    t = time_grid(periods=20)
+    write(tmp_path / "startup.txt", startup_record(t, **change))
+    with pytest.raises(ValueError, match=message):
         post.startup(tmp_path)
 
 

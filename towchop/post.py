@@ -265,16 +265,23 @@ def supply(folder):
 def startup(folder):
     data = measure.read_wrdata(
         Path(folder) / "startup.txt",
-        ["v(vdd)", "v(clk)", "v(settle)", "v(ready)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.vcmi)"],
+        ["v(vdd)", "v(clk)", "v(pd)", "v(settle)", "v(ready)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)",
+         "v(xdut.vcmi)"],
     )
     t = data["time"]
     vdd = data["v(vdd)"]
     ramp_start = t[np.argmax(vdd > 0.01 * vdd.max())]
     edges = falling_edges(data)
 
-    # chop_ctrl's settle release and ready, at the clock's vddd threshold
+    # chop_ctrl's wake, settle release and ready, at the clock's vddd threshold
     logic = 0.5 * (data["v(clk)"].max() + data["v(clk)"].min())
+    high = data["v(pd)"] >= logic
+    if np.count_nonzero(high[:-1] & ~high[1:]) != 1 or high[-1]:
+        raise ValueError("pd does not fall exactly once and stay low")
+    wake = measure.clock_edges(t, data["v(pd)"], logic, "falling")[0]
     release = measure.clock_edges(t, data["v(settle)"], logic, "falling")[-1]
+    if release <= wake:
+        raise ValueError("settle is released before pd falls")
     if np.count_nonzero(edges > release) < PERIODS:
         raise ValueError(f"fewer than {PERIODS} periods after settle's release at {release * 1e6:.1f} us")
     ready = data["v(ready)"] >= logic
@@ -304,12 +311,13 @@ def startup(folder):
     # phase ends over the last ten periods, all after release (R1)
     phase_diff = phase_end_difference(t, out, data["v(clk)"], edges, release)
 
-    # input common mode against vcmi over the same periods
-    window_after(t, edges, PERIODS, release, "settle's release")
+    # input common mode against vcmi over the whole period that starts one period after release (F1)
     xcm = 0.5 * (data["v(xdut.xp)"] + data["v(xdut.xn)"]) - data["v(xdut.vcmi)"]
-    xcm_dev = abs(measure.period_average(t, xcm, edges, PERIODS))
+    after = edges[edges >= release + np.median(np.diff(edges)) - EDGE_GUARD]
+    xcm_dev = abs(measure.period_average(t, xcm, after[:2], 1))
     return {
         "t_start_us": (t_settled - ramp_start) * 1e6,
+        "t_wake_us": (t_settled - wake) * 1e6,
         "phase_diff_mv": phase_diff * 1e3,
         "xcm_dev_mv": xcm_dev * 1e3,
         "ready_us": (ready_rise - ramp_start) * 1e6,
