@@ -1,8 +1,9 @@
-// Chopper sequencer for towchop, on vddd.
-// en and hold pass through two-register synchronisers. After en rises, and after every exit from
-// hold, settle stays high for SETTLE_PERIODS clock periods, and ready rises READY_PERIODS periods
-// after settle falls. The outputs are registered on the falling edge of clk, so they change only
-// while clk is low, which is the start of the chopper's phase 1.
+// Chopper sequencer and power-down for towchop, on vddd.
+// en and hold pass through two-register synchronisers, and pd keeps the analog front end powered down
+// while the synchronised en is low or rst_n is asserted. When en rises, pd falls one clock period before
+// chop_en rises, and from then on, as after every exit from hold, settle stays high for SETTLE_PERIODS
+// clock periods and ready rises READY_PERIODS periods after settle falls. The outputs are registered on
+// the falling edge of clk, so they change only while clk is low, which is the start of the chopper's phase 1.
 module chop_ctrl #(
     parameter int SETTLE_PERIODS = 8,
     parameter int READY_PERIODS = 10
@@ -13,11 +14,13 @@ module chop_ctrl #(
     input  logic hold,
     output logic chop_en,
     output logic settle,
-    output logic ready
+    output logic ready,
+    output logic pd
 );
 
     typedef enum logic [2:0] {
         IDLE,
+        WAKING,
         SETTLING,
         WAITING,
         RUNNING,
@@ -59,7 +62,11 @@ module chop_ctrl #(
             count <= '0;
         end else begin
             case (state)
-                IDLE, HELD: begin
+                IDLE: begin
+                    state <= WAKING;
+                    count <= '0;
+                end
+                WAKING, HELD: begin
                     state <= SETTLING;
                     count <= '0;
                 end
@@ -93,10 +100,12 @@ module chop_ctrl #(
             chop_en <= 1'b0;
             settle <= 1'b1;
             ready <= 1'b0;
+            pd <= 1'b1;
         end else begin
             chop_en <= state == SETTLING || state == WAITING || state == RUNNING;
-            settle <= state == IDLE || state == SETTLING;
+            settle <= state == IDLE || state == WAKING || state == SETTLING;
             ready <= state == RUNNING;
+            pd <= state == IDLE;
         end
     end
 

@@ -3,7 +3,7 @@
 
 module chop_ctrl_cosim (
     input  wire [3:0] in,
-    output wire [2:0] out
+    output wire [3:0] out
 );
 
     chop_ctrl dut (
@@ -13,7 +13,8 @@ module chop_ctrl_cosim (
         .hold(in[0]),
         .chop_en(out[2]),
         .settle(out[1]),
-        .ready(out[0])
+        .ready(out[0]),
+        .pd(out[3])
     );
 
 endmodule

@@ -10,7 +10,7 @@ module chop_ctrl_reset;
     logic rst_n = 1'b1;
     logic en = 1'bx;
     logic hold = 1'bx;
-    logic chop_en, settle, ready;
+    logic chop_en, settle, ready, pd;
 
     chop_ctrl dut (
         .clk(clk),
@@ -19,7 +19,8 @@ module chop_ctrl_reset;
         .hold(hold),
         .chop_en(chop_en),
         .settle(settle),
-        .ready(ready)
+        .ready(ready),
+        .pd(pd)
     );
 
     always #HALF_PERIOD clk = ~clk;
@@ -32,10 +33,11 @@ module chop_ctrl_reset;
 
     task automatic sample(input string where);
         samples++;
-        if ($isunknown(chop_en) || $isunknown(settle) || $isunknown(ready)) begin
-            unknown_outputs += int'($isunknown(chop_en)) + int'($isunknown(settle)) + int'($isunknown(ready));
-            $display("unknown at %0t ns, %s: chop_en %b settle %b ready %b", $time, where,
-                     chop_en, settle, ready);
+        if ($isunknown({chop_en, settle, ready, pd})) begin
+            unknown_outputs += int'($isunknown(chop_en)) + int'($isunknown(settle)) + int'($isunknown(ready)) +
+                               int'($isunknown(pd));
+            $display("unknown at %0t ns, %s: chop_en %b settle %b ready %b pd %b", $time, where,
+                     chop_en, settle, ready, pd);
         end
     endtask
 

@@ -4,23 +4,25 @@
 module chop_ctrl_tb;
 
     localparam int HALF_PERIOD = 10000;
+    localparam int WAKE_PERIODS = 1;
     localparam int SETTLE_PERIODS = 8;
     localparam int READY_PERIODS = 10;
     localparam int SYNC_STAGES = 2;
-    localparam int FULL_RUN = SETTLE_PERIODS + READY_PERIODS + 1;
+    localparam int FULL_RUN = WAKE_PERIODS + SETTLE_PERIODS + READY_PERIODS + 1;
     localparam int MAX_PERIODS = 2000;
     localparam int MAX_REPORTED = 20;
 
-    // Every complete settle and ready window of the stimulus below is counted, so a
+    // Every complete wake, settle and ready window of the stimulus below is counted, so a
     // sequence that never reaches ready shows up here even if the model agrees with it.
-    localparam int EXPECTED_SETTLE_WINDOWS = 14;
-    localparam int EXPECTED_READY_WINDOWS = 12;
+    localparam int EXPECTED_WAKE_WINDOWS = 11;
+    localparam int EXPECTED_SETTLE_WINDOWS = 15;
+    localparam int EXPECTED_READY_WINDOWS = 13;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic en = 1'b0;
     logic hold = 1'b0;
-    logic chop_en, settle, ready;
+    logic chop_en, settle, ready, pd;
 
     chop_ctrl dut (
         .clk(clk),
@@ -29,20 +31,25 @@ module chop_ctrl_tb;
         .hold(hold),
         .chop_en(chop_en),
         .settle(settle),
-        .ready(ready)
+        .ready(ready),
+        .pd(pd)
     );
 
     always #HALF_PERIOD clk = ~clk;
 
     // reference model
     // The model keeps the number of consecutive rising edges at which the synchronised
-    // inputs showed en without hold, and derives the outputs from that run length.
+    // inputs showed en without hold, and derives the outputs from that run length. A run
+    // from power-down spends its first WAKE_PERIODS with pd low and chop_en still low,
+    // and a run from hold starts settling at once.
     logic [SYNC_STAGES-1:0] en_line, hold_line;
-    logic en_seen, hold_seen;
-    int run_length;
+    logic en_seen, hold_seen, en_seen_before;
+    int run_length, settled;
+    bit from_power_down;
     logic expect_chop_en = 1'b0;
     logic expect_settle = 1'b1;
     logic expect_ready = 1'b0;
+    logic expect_pd = 1'b1;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,11 +58,17 @@ module chop_ctrl_tb;
             en_seen = 1'b0;
             hold_seen = 1'b0;
             run_length = 0;
+            from_power_down = 1'b0;
         end else begin
+            en_seen_before = en_seen;
             en_seen = en_line[SYNC_STAGES-1];
             hold_seen = hold_line[SYNC_STAGES-1];
             en_line = {en_line[SYNC_STAGES-2:0], en};
             hold_line = {hold_line[SYNC_STAGES-2:0], hold};
+            if (en_seen && !en_seen_before)
+                from_power_down = !hold_seen;
+            else if (hold_seen)
+                from_power_down = 1'b0;
             if (en_seen && !hold_seen)
                 run_length = run_length < FULL_RUN ? run_length + 1 : FULL_RUN;
             else
@@ -64,18 +77,27 @@ module chop_ctrl_tb;
     end
 
     always @(negedge clk or negedge rst_n) begin
+        settled = from_power_down ? run_length - WAKE_PERIODS : run_length;
         if (!rst_n || !en_seen) begin
             expect_chop_en = 1'b0;
             expect_settle = 1'b1;
             expect_ready = 1'b0;
+            expect_pd = 1'b1;
         end else if (hold_seen) begin
             expect_chop_en = 1'b0;
             expect_settle = 1'b0;
             expect_ready = 1'b0;
+            expect_pd = 1'b0;
+        end else if (settled < 1) begin
+            expect_chop_en = 1'b0;
+            expect_settle = 1'b1;
+            expect_ready = 1'b0;
+            expect_pd = 1'b0;
         end else begin
             expect_chop_en = 1'b1;
-            expect_settle = run_length <= SETTLE_PERIODS;
-            expect_ready = run_length > SETTLE_PERIODS + READY_PERIODS;
+            expect_settle = settled <= SETTLE_PERIODS;
+            expect_ready = settled > SETTLE_PERIODS + READY_PERIODS;
+            expect_pd = 1'b0;
         end
     end
 
@@ -90,18 +112,47 @@ module chop_ctrl_tb;
             $display("mismatch at %0t ns: %s", $time, what);
     endtask
 
-    always @(chop_en or settle or ready)
+    always @(chop_en or settle or ready or pd)
         if (checking && clk !== 1'b0)
-            fail($sformatf("outputs changed while clk was high (chop_en %b, settle %b, ready %b)",
-                           chop_en, settle, ready));
+            fail($sformatf("outputs changed while clk was high (chop_en %b, settle %b, ready %b, pd %b)",
+                           chop_en, settle, ready, pd));
+
+    // Reset takes the outputs to power-down at once, whatever the clock does.
+    always @(negedge rst_n) begin
+        #1;
+        if (checking && (chop_en !== 1'b0 || settle !== 1'b1 || ready !== 1'b0 || pd !== 1'b1))
+            fail($sformatf("reset asserted, chop_en %b settle %b ready %b pd %b", chop_en, settle, ready, pd));
+    end
 
     // period counts, taken from the outputs alone
-    int settle_count, wait_count;
+    int wake_count, settle_count, wait_count;
+    int wake_windows = 0;
     int settle_windows = 0;
     int ready_windows = 0;
+    bit counting_wake = 1'b0;
     bit counting_settle = 1'b0;
     bit counting_wait = 1'b0;
     logic last_chop_en = 1'b0;
+    logic last_pd = 1'b1;
+
+    task automatic count_wake;
+        if (last_pd === 1'b1 && pd === 1'b0 && chop_en === 1'b0 && settle === 1'b1) begin
+            counting_wake = 1'b1;
+            wake_count = 1;
+        end else if (counting_wake) begin
+            if (pd === 1'b0 && chop_en === 1'b1) begin
+                if (wake_count != WAKE_PERIODS)
+                    fail($sformatf("chop_en rose %0d periods after pd fell", wake_count));
+                wake_windows++;
+                counting_wake = 1'b0;
+            end else if (pd === 1'b0 && chop_en === 1'b0 && settle === 1'b1) begin
+                wake_count++;
+            end else begin
+                counting_wake = 1'b0;
+            end
+        end
+        last_pd = pd;
+    endtask
 
     task automatic count_periods;
         if (chop_en !== 1'b1) begin
@@ -142,11 +193,16 @@ module chop_ctrl_tb;
     always @(clk) begin
         #1;
         if (checking) begin
-            if (chop_en !== expect_chop_en || settle !== expect_settle || ready !== expect_ready)
-                fail($sformatf("chop_en %b settle %b ready %b, model %b %b %b", chop_en, settle, ready,
-                               expect_chop_en, expect_settle, expect_ready));
-            if (clk === 1'b0)
+            if (chop_en !== expect_chop_en || settle !== expect_settle || ready !== expect_ready ||
+                    pd !== expect_pd)
+                fail($sformatf("chop_en %b settle %b ready %b pd %b, model %b %b %b %b", chop_en, settle, ready,
+                               pd, expect_chop_en, expect_settle, expect_ready, expect_pd));
+            if (pd === 1'b1 && (chop_en !== 1'b0 || settle !== 1'b1 || ready !== 1'b0))
+                fail($sformatf("pd high with chop_en %b settle %b ready %b", chop_en, settle, ready));
+            if (clk === 1'b0) begin
+                count_wake();
                 count_periods();
+            end
         end
     end
 
@@ -274,9 +330,23 @@ module chop_ctrl_tb;
         en = 1'b0;
         wait_periods(5);
 
+        // en falls during the wake period, and hold arrives during it
+        en = 1'b1;
+        wait_periods(1);
+        en = 1'b0;
+        wait_periods(5);
+        en = 1'b1;
+        wait_periods(1);
+        hold = 1'b1;
+        wait_periods(4);
+        hold = 1'b0;
+        wait_periods(24);
+        en = 1'b0;
+        wait_periods(5);
+
         // short pulses
-        // The first en pulse spans one rising edge and is taken once. The second falls
-        // between two rising edges, so the synchroniser never sees it.
+        // The first en pulse spans one rising edge and is taken once, as one wake period.
+        // The second falls between two rising edges, so the synchroniser never sees it.
         @(posedge clk);
         #(2 * HALF_PERIOD - 1000) en = 1'b1;
         #3000 en = 1'b0;
@@ -301,6 +371,9 @@ module chop_ctrl_tb;
         en = 1'b0;
         wait_periods(5);
 
+        if (wake_windows != EXPECTED_WAKE_WINDOWS)
+            fail($sformatf("%0d complete wake windows, the stimulus makes %0d", wake_windows,
+                           EXPECTED_WAKE_WINDOWS));
         if (settle_windows != EXPECTED_SETTLE_WINDOWS)
             fail($sformatf("%0d complete settle windows, the stimulus makes %0d", settle_windows,
                            EXPECTED_SETTLE_WINDOWS));
