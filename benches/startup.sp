@@ -21,7 +21,7 @@ Rhold holds hold 1k
 Vrrl rrls 0 pwl(0 0 10u {vddd})
 Rrrl rrls rrl_en 1k
 
-* sequencer on vddd: pd falls about 3 periods after en rises, settle is released 8 periods later
+* sequencer on vddd: pd falls about 3 periods after en rises, settle is released 9 periods later
 * The synthesised netlist runs in Icarus with zero-delay gates. Its outputs
 * leave through 1 kohm with 1 ns edges, as the other benches drive the ports.
 * The bridges switch at half the corner's vddd and drive its full level from
@@ -51,7 +51,7 @@ CLn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 100n 500u
+tran 100n 520u
 wrdata startup.txt v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

@@ -1,13 +1,14 @@
-towchop start-up: supply ramp with +5 mV applied, chop_ctrl's standard cells drive chop_en and settle
+towchop start-up: supply ramp in power-down with +5 mV applied, then a wake on en; chop_ctrl's standard cells drive pd, chop_en and settle
 .param dlt={0.01/vdd}
 
 .include cells/towchop.spice
 .include build/logic/chop_ctrl.spice
-* supplies ramp from zero, so every node and both input plates start at vss
+* supplies ramp from zero with en low, so the ramp runs in power-down
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 10u {vddd})
-Ib vdd ibias 5u
-Rib vdd ibias 10meg
+
+* bias source, 5 uA and 10 Mohm, off with pd as the chip's bias generator is
+Bib vdd ibias i = (1 - min(max(v(pd)/{vddd}, 0), 1)) * (5u + v(vdd, ibias)/10meg)
 
 * clock, reset, enable and hold through 1 kohm
 Vclk clks 0 pulse(0 {vddd} 10u 10n 10n 9.99u 20u)
@@ -21,8 +22,8 @@ Rhold holds hold 1k
 Vrrl rrls 0 pwl(0 0 10u {vddd})
 Rrrl rrls rrl_en 1k
 
-* sequencer on vddd, settle is released about 11 periods after en rises
-Xctrl clk rst_n en hold chop_en settle ready vddd 0 chop_ctrl
+* sequencer on vddd: pd falls about 3 periods after en rises, settle is released 9 periods later
+Xctrl clk rst_n en hold chop_en settle ready pd vddd 0 chop_ctrl
 
 * bridge at +5 mV
 R1 vdd inp {5k*(1-dlt/2)}
@@ -30,7 +31,7 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vdd inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
@@ -38,8 +39,8 @@ CLn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
-tran 20n 500u
-wrdata startup.txt v(vdd) v(clk) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+save v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
+tran 20n 520u
+wrdata startup.txt v(vdd) v(clk) v(pd) v(settle) v(ready) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi)
 .endc
 .end

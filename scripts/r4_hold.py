@@ -57,7 +57,7 @@ def patch_deck(text, hold_start, hold_length, stop):
     swaps = [
         (r"^Vhold holds 0 0$", f"Vhold holds 0 pwl(0 0 {hold_start} 0 {hold_start + 10e-9} {{vddd}} "
                                 f"{hold_start + hold_length} {{vddd}} {hold_start + hold_length + 10e-9} 0)"),
-        (r"^tran 20n 500u$", f"tran 20n {stop}"),
+        (r"^tran 20n 520u$", f"tran 20n {stop}"),
         (r"^save .*$", "save " + " ".join(COLUMNS)),
         (r"^wrdata startup\.txt .*$", "wrdata r4.txt " + " ".join(COLUMNS)),
     ]
@@ -140,9 +140,9 @@ def report(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", help="signoff's run folder of the start-up bench at ff_hot")
-    parser.add_argument("--hold-start", type=float, default=495e-6, help="hold's rising edge in s")
+    parser.add_argument("--hold-start", type=float, default=515e-6, help="hold's rising edge in s")
     parser.add_argument("--hold", type=float, default=1e-3, help="hold's length in s")
-    parser.add_argument("--stop", type=float, default=1.97e-3)
+    parser.add_argument("--stop", type=float, default=1.99e-3)
     parser.add_argument("--seed", type=int, help="one mismatch sample with this seed")
     parser.add_argument("--folder", default="build/r4")
     parser.add_argument("--report-only", action="store_true", help="read the folder's r4.txt and run nothing")

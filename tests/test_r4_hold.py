@@ -104,7 +104,7 @@ Vhold holds 0 0
 Xctrl clk rst_n en hold chop_en settle ready vddd 0 chop_ctrl
 Xdut vdd 0 xp xn vcmi towchop
 save v(outp)
-tran 20n 500u
+tran 20n 520u
 wrdata startup.txt v(outp)
 """
 
@@ -117,7 +117,7 @@ def test_patch_deck():
     assert deck.count("_mismatch") == 4 and ".option seed=7\n" in deck
 
 
-@pytest.mark.parametrize("old, new", [(".temp 105", ".temp 27"), ("tran 20n 500u", "tran 20n 420u")])
+@pytest.mark.parametrize("old, new", [(".temp 105", ".temp 27"), ("tran 20n 520u", "tran 20n 420u")])
 def test_patch_deck_refuses(old, new):
     with pytest.raises(ValueError):
         r4_hold.patch_deck(DECK.replace(old, new), 495e-6, 1e-3, 1.97e-3)
