@@ -19,6 +19,8 @@ def parameters(**changes):
         cin=8e-12,
         cfb=0.25e-12,
         cnode=8.45e-12,
+        cpf=0.25e-12,
+        cplate=0.2e-12,
         r_pseudo=1e9,
         r_on=200.0,
         cm=29.4e-12,
@@ -235,12 +237,25 @@ def test_transfer_refuses_unsorted_levels():
         model.transfer([0.0], 8e-12, 0.25e-12, 0.2e-12, 1e4, [0.1, -0.1], [100.0, 100.0])
 
 
+
+def test_figures_give_the_boost_loop_gain_and_loss():
+    p = parameters(a1=1e9)
+    found = model.figures(p)
+    gain = found["gain_model"]
+    # 0.25 pF x G over 8.45 pF; the bridge supplies 0.45 pF + 0.25 pF (1 - G) + 8 pF of switched charge
+    assert found["boost_loop_gain"] == pytest.approx(0.25 * gain / 8.45)
+    switched = 8e-12 + 0.2e-12 + 0.25e-12 * (1 - gain)
+    r_in = 1 / (4 * model.F_CHOP * switched)
+    assert found["loss_model_pct"] == pytest.approx(100 * 2.5e3 / (2.5e3 + r_in))
+    assert found["gain_bridge_model"] == pytest.approx(gain * (1 - found["loss_model_pct"] / 100))
+
+
 # block runs
 
 LOGS = {
     "stage1": "gm1_us = 300\ncgate_ff = 220\nunbalance_na = -150\na1 = 27000\n",
-    "capnet": "xdc_mv = 0.5\nr_pr_gohm = 1.2\ncin_pf = 8\ncfb_pf = 0.25\ncnode_pf = 8.45\n",
-    "chop_in": "r_on = 200\n",
+    "capnet": "xdc_mv = 0.5\nr_pr_gohm = 1.2\ncin_pf = 8\ncfb_pf = 0.25\ncnode_pf = 8.45\ncpf_pf = 0.25\ncplate_pf = 0.05\n",
+    "chop_in": "r_on = 200\ncplate_ff = 120\n",
     "stage2": "a2 = 107\ncm_pf = 29.4\n",
 }
 NOISE = "frequency inoise_spectrum\n1000 2e-8\n1e7 1e-8\n"
@@ -259,6 +274,9 @@ def test_gather_known_answer(tmp_path):
     assert p.vos1 == pytest.approx(-0.5e-3)
     assert p.cp == pytest.approx(0.2e-12 + 0.22e-12)
     assert p.r_pseudo == pytest.approx(1.2e9)
+    # the plate's parasitic is capnet's and chop_in's together
+    assert p.cplate == pytest.approx(0.17e-12)
+    assert p.cpf == pytest.approx(0.25e-12)
     assert p.noise_density[-1] == pytest.approx(1e-8)
 
 

@@ -42,6 +42,8 @@ class Parameters:
     cin: float
     cfb: float
     cnode: float
+    cpf: float
+    cplate: float
     r_pseudo: float
     r_on: float
     cm: float
@@ -461,10 +463,13 @@ def figures(p, vn_transistor=None, f_chop=F_CHOP):
     omega_c = crossover(p.gm1, p.cm, beta)
     tau = p.r_pseudo * (p.cin + p.cfb + cp)
     density = sum(noise_terms(p, f_chop).values())
+    loss = bridge_loss(R_ARM / 2, switched_capacitance(p.cin, p.cplate, p.cpf, gain), f_chop)
     result = {
         "gain_model": gain,
         "gain_err_pct": (gain / (p.cin / p.cfb) - 1) * 100,
-        "gain_bridge_model": bridge_gain(gain, R_ARM / 2, p.cin, f_chop),
+        "gain_bridge_model": gain * (1 - loss),
+        "loss_model_pct": loss * 100,
+        "boost_loop_gain": boost_loop_gain(p.cpf, gain, p.cin, p.cplate),
         "fc_model_khz": omega_c / (2 * math.pi) / 1e3,
         "tau_pr_ms": tau * 1e3,
         "ripple_per_mv": ripple_settled(1e-3, beta, omega_c, period) * 1e3,
@@ -525,10 +530,10 @@ def gather(folder, temp_c):
     folder = Path(folder)
     logs = {deck: (folder / deck / "run.log").read_text() for deck in AMPLIFIER_DECKS}
     s1 = read_figures(logs["stage1"], ["gm1_us", "cgate_ff", "unbalance_na", "a1"])
-    cap = read_figures(logs["capnet"], ["xdc_mv", "r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf"])
+    cap = read_figures(logs["capnet"], ["xdc_mv", "r_pr_gohm", "cin_pf", "cfb_pf", "cnode_pf", "cpf_pf", "cplate_pf"])
     if abs(cap["xdc_mv"]) > SUMMING_LEVEL_MV:
         raise ValueError(f"capnet's summing node sits {cap['xdc_mv']:.1f} mV off vcmi in the operating point")
-    sw = read_figures(logs["chop_in"], ["r_on"])
+    sw = read_figures(logs["chop_in"], ["r_on", "cplate_ff"])
     s2 = read_figures(logs["stage2"], ["a2", "cm_pf"])
     spectrum = measure.read_wrdata(folder / "stage1" / "stage1_noise.txt", ["inoise_spectrum"])
     gm1 = s1["gm1_us"] * 1e-6
@@ -541,6 +546,8 @@ def gather(folder, temp_c):
         cin=cap["cin_pf"] * 1e-12,
         cfb=cap["cfb_pf"] * 1e-12,
         cnode=cap["cnode_pf"] * 1e-12,
+        cpf=cap["cpf_pf"] * 1e-12,
+        cplate=cap["cplate_pf"] * 1e-12 + sw["cplate_ff"] * 1e-15,
         r_pseudo=cap["r_pr_gohm"] * 1e9,
         r_on=sw["r_on"],
         cm=s2["cm_pf"] * 1e-12,
