@@ -20,6 +20,8 @@ Vset sets 0 pwl(0 0 5u {vddd} 41u {vddd} 41.01u 0)
 Rset sets settle 1k
 Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
 Rrrl rrls rrl_en 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 
 * bridge, four 5 kohm arms from vdd
 R1 vdd inp {5k*(1-dlt/2)}
@@ -27,7 +29,7 @@ R2 inp 0 {5k*(1+dlt/2)}
 R3 vdd inn {5k*(1+dlt/2)}
 R4 inn 0 {5k*(1-dlt/2)}
 
-Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 

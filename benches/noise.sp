@@ -14,6 +14,8 @@ Vset sets 0 0
 Rset sets settle 1k
 Vrrl rrls 0 {vddd}
 Rrrl rrls rrl_en 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 
 * balanced bridge with the test source in the inp arm
 R1 vdd inpb 5k
@@ -22,7 +24,7 @@ Vsig inpb inp dc 0 ac 1
 R3 vdd inn 5k
 R4 inn 0 5k
 
-Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 

@@ -20,6 +20,8 @@ Vset sets 0 pwl(0 0 5u {vddd} 41u {vddd} 41.01u 0)
 Rset sets settle 1k
 Vrrl rrls 0 pwl(0 0 5u {rrl*vddd})
 Rrrl rrls rrl_en 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 
 * balanced bridge, +10 mV stepped in behind the inp arms
 R1 vdd inpb 5k
@@ -28,7 +30,7 @@ Vstep inpb inp pwl(0 0 {tstep} 0 {tstep+10n} 10m)
 R3 vdd inn 5k
 R4 inn 0 5k
 
-Xdut vdd 0 vddd ibias clk chop_en settle rrl_en inp inn outp outn towchop
+Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 

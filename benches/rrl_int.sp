@@ -6,13 +6,13 @@ rrl_int loop stability: running state, Tian probes between the OTA outputs and C
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * reset released
 Vrst rst 0 0
 
 * integrator as its pieces, with the common-mode loop sensing the load side
-Xota vdd 0 ip in vips vins outp outn vcmi vbp rrl_ota
+Xota vdd 0 ip in vips vins outp outn vcmi vbp 0 rrl_ota
 Xnet ip in outp outn vcmi vpr rst 0 rrl_net
 
 * sense capacitors through chop_rrl, held in phase 1, output side on an AC ground

@@ -14,6 +14,8 @@ Vset sets 0 0
 Rset sets settle 1k
 Vrrl rrls 0 {vddd}
 Rrrl rrls rrl_en 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 
 * balanced bridge
 R1 vdd inp 5k
@@ -22,18 +24,19 @@ R3 vdd inn 5k
 R4 inn 0 5k
 
 * towchop as its cells, with the loop broken between stage2 and its loads
-Xclk vdd 0 vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb clkgen
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xclk vdd 0 vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb
++ pdh pdhb clkgen
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo pdh pdhb bias
 Xchin inp inn cinp cinn in1 in1b in2 in2b vdd 0 chop_in
 Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd 0 capnet
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
-Xcm vdd 0 outp outn vcmo vbp vcmfb cmfb
+Xcm vdd 0 outp outn vcmo vbp vcmfb pdh cmfb
 Xchmid o1p o1n g2p g2n md1 md1b md2 md2b vdd 0 chop_mid
-Xs2 vdd 0 g2p g2n outps outns vbp st stb stage2
+Xs2 vdd 0 g2p g2n outps outns vbp st stb pdh stage2
 Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd 0 chop_fb
 Xchrrl outp outn ip in md1 md1b md2 md2b vdd 0 chop_rrl
-Xint vdd 0 ip in vip vin vcmi vpr vbp rst rrl_int
-Xgm vdd 0 vin vip o1p o1n vbp rrl_gm
+Xint vdd 0 ip in vip vin vcmi vpr vbp rst pdh rrl_int
+Xgm vdd 0 vin vip o1p o1n vbp pdh rrl_gm
 CLp outp 0 2p
 CLn outn 0 2p
 
@@ -45,6 +48,8 @@ CWIP ip 0 20f
 CWIN in 0 20f
 CWVP vip 0 30f
 CWVN vin 0 30f
+CWPDH pdh 0 150f
+CWPDHB pdhb 0 40f
 
 * probes: stage2 side is d, load side is l
 Vprobep outp outps dc 0 ac 0

@@ -1,6 +1,7 @@
 * clkgen: chopper clock, level shifters, non-overlapping drivers and the integrator reset
-* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.55 uA mean at tt. clk, chop_en, settle, rrl_en at vddd levels; every output swings vdd.
-* rst is high while settle is high, chop_en or rrl_en is low, and until the first rising clk edge after that ends.
+* vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, 0.55 uA mean at tt. clk, chop_en, settle, rrl_en, pd at vddd levels; every output swings vdd.
+* rst is high while settle or pd is high, chop_en or rrl_en is low, and until the first rising clk edge after that ends.
+* pd stops the clock and raises pdh (pdhb low); pdh comes up high on a supply ramp.
 
 * gates
 .subckt clkgen_inv a y vdd vss wn=1u wp=1u lenn=0.6u lenp=0.5u
@@ -54,12 +55,18 @@ XPL sp vss vdd vdd sg13_hv_pmos w=0.8u l=6u $ always on, 12 uA, matches the nmos
 XC y vss cap_cmim w=9.5u l=9.5u $ 135 fF, about 20 ns to vdd/2
 .ends clkgen_dly
 
-.subckt clkgen vdd vss vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b
-+ md1 md1b md2 md2b st stb rst rstb
+.subckt clkgen vdd vss vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b
++ md1 md1b md2 md2b st stb rst rstb pdh pdhb
 
 * clock gating and settle, vddd
 * Thick-oxide gates switch here at ss_cold with 1.08 V, so no lv devices are used.
-Xgate clk chop_en clkgb vddd vss clkgen_nand wn=1u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
+* clken is chop_en while pd is low, so power-down stops the clock and holds the
+* integrator reset whatever chop_en does.
+Xpdi pd pdb vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ pd is slow
+Xpdd pdb pdd vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ pd is slow
+Xcen chop_en pdb clkenb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ static inputs
+Xceni clkenb clken vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ static inputs
+Xgate clk clken clkgb vddd vss clkgen_nand wn=1u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
 Xgatei clkgb clkg vddd vss clkgen_inv wn=1u wp=2u lenn=0.45u lenp=0.4u $ drives a level shifter nmos
 Xsetb settle settleb vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ settle is slow
 Xsetd settleb settled vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ settle is slow
@@ -67,6 +74,17 @@ Xsetd settleb settled vddd vss clkgen_inv wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ s
 * level shifters
 Xlsclk clkg clkgb q qb vdd vss clkgen_ls
 Xlsset settled settleb sq sqb vdd vss clkgen_ls
+
+* power-down level shifter and outputs
+* Its latch must come up in power-down before vddd can drive it, so it gets
+* the reset shifter's start-up pair (XCpu, XNpu below): pqb rises ahead of pq.
+Xlspd pdb pdd pq pqb vdd vss clkgen_ls
+XCpd pqb vdd cap_cmim w=3.6u l=3.6u $ 20 fF, as much as the shifter's own cap on pqb
+XNpd pq pqb vss vss sg13_hv_nmos w=0.3u l=0.6u $ minimum, little channel charge on pq
+Xpdhi pqb pdhi vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
+Xpdh pdhi pdh vdd vss clkgen_inv wn=0.6u wp=1.2u $ a dozen pull gates and the wire to five cells; pd moves a period ahead of chopping, so edges may be slow
+Xpdhbi pq pdhbi vdd vss clkgen_inv wn=0.3u wp=0.6u $ light load on the level shifter
+Xpdhb pdhbi pdhb vdd vss clkgen_inv wn=0.6u wp=1.2u $ bias's vbp pull only
 
 * settle outputs, about 0.5 pF each
 Xsti sq sti vdd vss clkgen_inv wn=0.6u wp=1.2u $ light load on the level shifter
@@ -134,12 +152,12 @@ XCmd2 md2 vss cap_cmim w=4.23u l=4.23u $ as md1
 XCmd2b md2b vss cap_cmim w=5.14u l=5.14u $ as md1b
 
 * integrator reset, vddd
-* run is rrl_en and chop_en and not settle. The master (mb) is set by run while
+* run is rrl_en and clken and not settle. The master (mb) is set by run while
 * clk is low and the slave (rstd) takes it over at clk's rising edge, so the
 * reset ends only at the start of a phase 2. Both are cleared at once while
 * run is low, so the reset itself never waits for clk. clk goes to the
 * keeper input of its gates, so no stack node floats while it switches.
-Xrung rrl_en chop_en enb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
+Xrung rrl_en clken enb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ minimum L, gates see vddd only
 Xrun enb settle run vddd vss clkgen_nor wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xmset mb clk mset vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung
 Xmst run mset mb vddd vss clkgen_nand wn=0.5u wp=1u lenn=0.45u lenp=0.4u $ as rung

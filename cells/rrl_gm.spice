@@ -1,7 +1,8 @@
 * Transconductor of the ripple-reduction loop
 * vdd 3.0 to 3.6 V, 1.7 uA at tt. vip, vin at vcmi (1.03 to 1.21 V) plus or minus 0.3 V; o1p, o1n at stage2's Vgs
 * (0.85 V ff_hot to 0.99 V ss_cold). o1p receives current when vip is above vin: d(i(o1p) - i(o1n))/d(vip - vin) = 2.6 uS.
-.subckt rrl_gm vdd vss vip vin o1p o1n vbp
+* pdh high pulls the sink gates to vss.
+.subckt rrl_gm vdd vss vip vin o1p o1n vbp pdh
 
 * The sinks take their gate from a copy of the tail unit, not from ibias, so
 * the common-mode current cancels by construction at every corner.
@@ -44,4 +45,8 @@ XCB3 o1n nc mb vss sg13_hv_nmos w=4u l=2u
 XSB1 mb ng vss vss sg13_hv_nmos w=1u l=52u
 XSB2 mb ng vss vss sg13_hv_nmos w=1u l=52u
 XSB3 mb ng vss vss sg13_hv_nmos w=1u l=52u
+
+* power-down
+* nc follows ng down through XRB.
+XPD ng pdh vss vss sg13_hv_nmos w=0.5u l=0.6u        $ sinks and cascodes off
 .ends rrl_gm

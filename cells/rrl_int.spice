@@ -1,12 +1,13 @@
 * rrl_int: integrator of the ripple-reduction loop, folded cascode with Cint
 * vdd 3.0 to 3.6 V, 3.4 uA at tt. ip, in at vcmi (1.03 to 1.21 V); vip, vin at vcmi within 3 mV, swinging plus or minus 0.3 V
-* into rrl_gm's gates; rst at full vdd swing. Fold nodes 0.53 to 0.64 V, tail 1.67 to 1.80 V (ss_cold to ff_hot).
+* into rrl_gm's gates; rst and pdh at full vdd swing. Fold nodes 0.53 to 0.64 V, tail 1.67 to 1.80 V (ss_cold to ff_hot).
+* In power-down rst is held high too, so the inputs and outputs follow vcmi to vss.
 
 * OTA with its common-mode loop
 * Every PMOS source is one 2u/16u unit of vbp (0.25 uA) or a row of them, so the
 * fold-node balance holds by ratio: pair 4 units, output branch 1, fixed sink
 * 4 from a 1-unit master. The common-mode loop only trims the last unit.
-.subckt rrl_ota vdd vss ip in op on sensep sensen vcmi vbp
+.subckt rrl_ota vdd vss ip in op on sensep sensen vcmi vbp pdh
 
 * tail
 XMT tail vbp vdd vdd sg13_hv_pmos w=16u l=16u ng=8          $ 2 uA, eight units
@@ -51,6 +52,12 @@ XMB3 dump sensen tb tb sg13_hv_pmos w=1u l=16u
 XMB4 vcmfb vcmi tb tb sg13_hv_pmos w=1u l=16u
 XMD vcmfb vcmfb vss vss sg13_hv_nmos w=1.5u l=30u            $ as the steered sinks, 1:1
 XMU dump dump vss vss sg13_hv_nmos w=1.5u l=30u              $ as XMD, so both pairs see equal drains
+
+* power-down: NMOS mirror and cascode gates to vss
+* Each pull sits on a diode-connected node, away from the integrator's inputs and outputs.
+XPM nm pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ fixed sinks
+XPC nc pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ cascodes
+XPS vcmfb pdh vss vss sg13_hv_nmos w=0.5u l=0.6u             $ steered sinks
 .ends rrl_ota
 
 * integrating capacitors, reset switches and pseudo-resistors
@@ -89,7 +96,7 @@ XMRB1 in vpr rb rb sg13_hv_pmos w=0.5u l=15u
 XMRB2 vcmi vpr rb rb sg13_hv_pmos w=0.5u l=15u
 .ends rrl_net
 
-.subckt rrl_int vdd vss ip in vip vin vcmi vpr vbp rst
-Xota vdd vss ip in vip vin vip vin vcmi vbp rrl_ota
+.subckt rrl_int vdd vss ip in vip vin vcmi vpr vbp rst pdh
+Xota vdd vss ip in vip vin vip vin vcmi vbp pdh rrl_ota
 Xnet ip in vip vin vcmi vpr rst vss rrl_net
 .ends rrl_int

@@ -1,6 +1,7 @@
 * Second stage of towchop: Miller integrator halves
 * vdd 3.0 to 3.6 V, 40 uA at tt. Gates at 0.85 V ff_hot to 0.99 V ss_cold; outputs at vdd/2 plus or minus 0.25 V into 2 pF each.
-.subckt stage2 vdd vss g2p g2n outp outn vbp st stb
+* pdh high parks gates and outputs at vss.
+.subckt stage2 vdd vss g2p g2n outp outn vbp st stb pdh
 
 * common-source halves
 * g2p drives outn and g2n drives outp, so the stage inverts.
@@ -24,6 +25,15 @@ XCMN4 zn g2n cap_cmim w=70u l=70u
 * settle: outputs together
 XSON outp st outn vss sg13_hv_nmos w=2u l=0.6u      $ 2.6 kohm at vdd/2 (tt switch table): a half's 20 uA leaves at most 52 mV
 XSOP outp stb outn vdd sg13_hv_pmos w=4u l=0.5u      $ 7 kohm at vdd/2 (tt), beside the NMOS's 2.6 kohm
+
+* power-down
+* The gates hang on stage1's cascodes, which are off, so they are pulled too.
+* Both gate pulls are the same minimum device, so their leakage at 105 C
+* lands on g2p and g2n alike.
+XPOP outp pdh vss vss sg13_hv_nmos w=0.5u l=0.6u    $ outputs parked; only leakage to hold once the loads are off
+XPON outn pdh vss vss sg13_hv_nmos w=0.5u l=0.6u
+XPGP g2p pdh vss vss sg13_hv_nmos w=0.3u l=0.6u     $ minimum: g2p and g2n are high-impedance nodes while running
+XPGN g2n pdh vss vss sg13_hv_nmos w=0.3u l=0.6u
 
 * wire load estimate, removed once drawn
 CWOP outp vss 100f

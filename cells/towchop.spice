@@ -1,14 +1,15 @@
 * towchop: chopper-stabilised capacitively coupled instrumentation amplifier
 * vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 121 uA at tt. Inputs near vdd/2; outputs at vdd/2 plus or minus 0.25 V.
-.subckt towchop vdd vss vddd ibias clk chop_en settle rrl_en inp inn outp outn
+.subckt towchop vdd vss vddd ibias clk chop_en settle rrl_en pd inp inn outp outn
 
 * clocks
 * rstb is left open. rrl_int's reset is NMOS only, and the inverters behind
 * rstb keep both sides of clkgen's reset level shifter equally loaded.
-Xclk vdd vss vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb clkgen
+Xclk vdd vss vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b md1 md1b md2 md2b st stb rst rstb
++ pdh pdhb clkgen
 
 * bias
-Xbias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo pdh pdhb bias
 
 * input chopper and capacitors
 Xchin inp inn cinp cinn in1 in1b in2 in2b vdd vss chop_in
@@ -16,11 +17,11 @@ Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd vss capnet
 
 * first stage and its common-mode loop
 Xs1 vdd vss xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
-Xcm vdd vss outp outn vcmo vbp vcmfb cmfb
+Xcm vdd vss outp outn vcmo vbp vcmfb pdh cmfb
 
 * inner chopper and second stage
 Xchmid o1p o1n g2p g2n md1 md1b md2 md2b vdd vss chop_mid
-Xs2 vdd vss g2p g2n outp outn vbp st stb stage2
+Xs2 vdd vss g2p g2n outp outn vbp st stb pdh stage2
 
 * feedback chopper
 * outn faces fbp and outp faces fbn in phase 1, so the loop is negative.
@@ -30,8 +31,8 @@ Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd vss chop_fb
 * The offset current into o1p raises vi, so rrl_gm takes vi reversed and draws
 * it back out of o1p.
 Xchrrl outp outn ip in md1 md1b md2 md2b vdd vss chop_rrl
-Xint vdd vss ip in vip vin vcmi vpr vbp rst rrl_int
-Xgm vdd vss vin vip o1p o1n vbp rrl_gm
+Xint vdd vss ip in vip vin vcmi vpr vbp rst pdh rrl_int
+Xgm vdd vss vin vip o1p o1n vbp pdh rrl_gm
 
 * wire load estimate, removed once drawn
 CWI1 in1 vss 60f
@@ -55,4 +56,6 @@ CWIP ip vss 20f
 CWIN in vss 20f
 CWVP vip vss 30f
 CWVN vin vss 30f
+CWPDH pdh vss 150f
+CWPDHB pdhb vss 40f
 .ends towchop

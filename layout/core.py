@@ -741,6 +741,7 @@ def draw_stage1():
 
 # cmfb
 PTAP_Y = 0.0
+PULL_Y = -1.5
 NMOS_Y = 2.0
 PAIR_TAP_Y = 9.0
 PAIR_Y = 11.0
@@ -788,6 +789,7 @@ def draw_cmfb():
     diode = Unit("nmosHV", 3.7, 8, gate_above=True)
     pair = Unit("pmosHV", 2, 2, gate_above=True)
     tail = Unit("pmosHV", 4, 2, gate_above=True)
+    pull = Unit("nmosHV", 0.5, 0.6)
 
     # tracks (y0, y1)
     nmos_vcmfb = (NMOS_Y + 0.8, NMOS_Y + 1.3)
@@ -859,8 +861,18 @@ def draw_cmfb():
         half.riser(TA_RISER, pair_tap - 0.25, tail_drain_y + 0.25)
         half.riser(DUMP_RISER, nmos_dump[0], pair_dump[1])
 
+    # power-down pull under the substrate tie: drain on the axis, source up into the tie
+    x = -pull.strips[0]
+    place(top, pull.cell, x, PULL_Y)
+    drain, source = (x + strip for strip in pull.strips)
+    stack(top, drain, PULL_Y + pull.height / 2, 1, 3)
+    rect(top, METAL[1], source - 0.15, PULL_Y + pull.height, source + 0.15, PTAP_Y + 0.5)
+    gate = (PULL_Y - 0.54, PULL_Y - 0.28)
+    rect(top, METAL[1], -3.0, gate[0], drain + 0.3, gate[1])
+    label(top, 1, "pdh", -2.5, sum(gate) / 2)
+
     # vcmfb riser on the axis
-    rect(top, METAL[3], -0.5, nmos_vcmfb[0], 0.5, pair_vcmfb[1])
+    rect(top, METAL[3], -0.5, PULL_Y, 0.5, pair_vcmfb[1])
     for y0, y1 in (nmos_vcmfb, pair_vcmfb):
         cuts(top, VIA[2], -0.5, y0, 0.5, y1)
     for side in (-1, 1):
@@ -883,7 +895,7 @@ def draw_cmfb():
     label(top, 3, "vcmfb", 0, (nmos_vcmfb[1] + pair_vcmfb[0]) / 2)
 
     # one thick-oxide region over every device
-    rect(top, TGO, -EDGE - 0.62, PTAP_Y - 0.62, EDGE + 0.62, tail_tap_y + 1.62)
+    rect(top, TGO, -EDGE - 0.62, PULL_Y - 1.4, EDGE + 0.62, tail_tap_y + 1.62)
     return top
 
 

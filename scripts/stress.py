@@ -18,7 +18,7 @@ RATING = 3.3
 RATED_LENGTH_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 PASSIVES = {"cap_cmim", "rhigh", "rppd", "rsil"}
 STOP_US = 160
-TOP_NETS = ["vdd", "0", "vddd", "ibias", "clk", "chop_en", "settle", "rrl_en", "inp", "inn", "outp", "outn"]
+TOP_NETS = ["vdd", "0", "vddd", "ibias", "clk", "chop_en", "settle", "rrl_en", "pd", "inp", "inn", "outp", "outn"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # same harness as benches/gain.sp at +5 mV, cut to 160 us
@@ -40,6 +40,8 @@ Vset sets 0 pwl(0 0 5u {{vddd}} 61u {{vddd}} 61.01u 0)
 Rset sets settle 1k
 Vrrl rrls 0 pwl(0 0 5u {{vddd}})
 Rrrl rrls rrl_en 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 
 * bridge, four 5 kohm arms from vdd
 R1 vdd inp {{5k*(1-dlt/2)}}

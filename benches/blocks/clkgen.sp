@@ -18,9 +18,11 @@ Rset setsrc settle 1k
 * rrl_en rises at 4u, then drops from 113u to 116u inside a phase 2
 Vrrl rrlsrc 0 pwl(0 0 4u 0 4.01u {vddd} 113u {vddd} 113.01u 0 116u 0 116.01u {vddd})
 Rrrl rrlsrc rrl_en 1k
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
 
-Xclk vdd 0 vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b
-+ md1 md1b md2 md2b st stb rst rstb clkgen
+Xclk vdd 0 vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b
++ md1 md1b md2 md2b st stb rst rstb pdh pdhb clkgen
 
 * chopper loads
 Vina ina 0 {vdd/2+2.5m}
@@ -63,9 +65,11 @@ Cst st 0 0.5p
 Cstb stb 0 0.5p
 Crst rst 0 160f
 Crstb rstb 0 160f
+Cpdh pdh 0 250f
+Cpdhb pdhb 0 60f
 
 * power-up: a second clkgen whose supplies ramp from zero with settle high.
-* chop_en and rrl_en are high as well, so only settle holds the reset.
+* chop_en and rrl_en are high as well and pd is low, so only settle holds the reset.
 Vddpu vddpu 0 pwl(0 0 10u {vdd})
 Vdddpu vdddpu 0 pwl(0 0 10u {vddd})
 Bclkpu clkpusrc 0 v=v(clksrc)*v(vdddpu)/{vddd}
@@ -73,8 +77,9 @@ Rclkpu clkpusrc clkpu 1k
 Rsetpu vdddpu settlepu 1k
 Renpu vdddpu chop_enpu 1k
 Rrrlpu vdddpu rrl_enpu 1k
-Xpu vddpu 0 vdddpu clkpu chop_enpu settlepu rrl_enpu in1pu in1bpu in2pu in2bpu fb1pu fb1bpu fb2pu fb2bpu
-+ md1pu md1bpu md2pu md2bpu stpu stbpu rstpu rstbpu clkgen
+Rpdpu pdpu 0 1k
+Xpu vddpu 0 vdddpu clkpu chop_enpu settlepu rrl_enpu pdpu in1pu in1bpu in2pu in2bpu fb1pu fb1bpu fb2pu fb2bpu
++ md1pu md1bpu md2pu md2bpu stpu stbpu rstpu rstbpu pdhpu pdhbpu clkgen
 Crstpu rstpu 0 160f
 Crstbpu rstbpu 0 160f
 

@@ -3,7 +3,7 @@ pseudo-resistor: summing-node resistance to vcmi and its time constant with capn
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * bottom plates at their levels, settle off
 Vcp cinp 0 {vdd/2}

@@ -5,7 +5,7 @@ rrl_gm block: transconductance, range, common-mode current, output resistance, n
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * the cell on its own supply
 Vddg vddg 0 {vdd}
@@ -23,7 +23,7 @@ Elvl o1dc 0 lvl 0 1
 * outputs held, currents read in the holding sources
 Vop o1p o1dc dc 0 ac 0
 Von o1n o1dc dc 0 ac 0
-Xg vddg 0 vip vin o1p o1n vbp rrl_gm
+Xg vddg 0 vip vin o1p o1n vbp 0 rrl_gm
 
 * output currents as voltages, for .noise
 Hp ip 0 Vop 1
@@ -33,7 +33,7 @@ Hn in 0 Von 1
 Vg2 vip2 vcmi dc 0 ac 1
 Vop2 o1p2 o1dc 0
 Von2 o1n2 o1dc 0
-X2 vdd 0 vip2 vcmi o1p2 o1n2 vbp rrl_gm
+X2 vdd 0 vip2 vcmi o1p2 o1n2 vbp 0 rrl_gm
 
 .control
 set num_threads=1

@@ -5,13 +5,13 @@ rrl_int block: OTA gain at five output levels, input offset, node levels and cur
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 Vddi vddi 0 {vdd}
 
 * inputs at vcmi, ip moved by the swept source
 Vx ip vcmi 0
 Vin in vcmi 0
-Xota vddi 0 ip in vip vin vip vin vcmi vbp rrl_ota
+Xota vddi 0 ip in vip vin vip vin vcmi vbp 0 rrl_ota
 Cgp vip 0 50f
 Cgn vin 0 50f
 

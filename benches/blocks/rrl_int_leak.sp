@@ -5,7 +5,7 @@ rrl_int block: input levels and vi under 1 pA of leakage into the inputs, ff_hot
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * reset for the first 10 us, leakage on at 100 us
 Vrst rst 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
@@ -16,7 +16,7 @@ Vrstb rstb 0 pwl(0 0 10u 0 10.005u {vdd})
 * k at its lowest, 0.1: 10 nS.
 
 * a: 1 pA into ip, outer loop present
-Xa vdd 0 ipa ina vipa vina vcmi vpr vbp rst rrl_int
+Xa vdd 0 ipa ina vipa vina vcmi vpr vbp rst 0 rrl_int
 Ila 0 ipa pwl(0 0 100u 0 101u 1p)
 Gla ipa 0 vipa vina 10n
 Glb 0 ina vipa vina 10n
@@ -26,7 +26,7 @@ XCSA ipa 0 cap_cmim w=25.8u l=25.8u
 XCNA ina 0 cap_cmim w=25.8u l=25.8u
 
 * b: +1 pA into ip and -1 pA into in, outer loop present
-Xb vdd 0 ipb inb vipb vinb vcmi vpr vbp rst rrl_int
+Xb vdd 0 ipb inb vipb vinb vcmi vpr vbp rst 0 rrl_int
 Ilpb 0 ipb pwl(0 0 100u 0 101u 1p)
 Ilnb inb 0 pwl(0 0 100u 0 101u 1p)
 Glc ipb 0 vipb vinb 10n
@@ -37,7 +37,7 @@ XCSB ipb 0 cap_cmim w=25.8u l=25.8u
 XCNB inb 0 cap_cmim w=25.8u l=25.8u
 
 * c: as b without the outer loop, so Cint integrates the leakage
-Xc vdd 0 ipc inc vipc vinc vcmi vpr vbp rst rrl_int
+Xc vdd 0 ipc inc vipc vinc vcmi vpr vbp rst 0 rrl_int
 Ilpc 0 ipc pwl(0 0 100u 0 101u 1p)
 Ilnc inc 0 pwl(0 0 100u 0 101u 1p)
 Cgpc vipc 0 50f

@@ -5,13 +5,13 @@ rrl_int block: input-referred noise in the running state
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * reset released
 Vrst rst 0 0
 
 * integrator as its pieces, the noise input in series with the OTA's ip gate
-Xota vdd 0 ipg in vip vin vip vin vcmi vbp rrl_ota
+Xota vdd 0 ipg in vip vin vip vin vcmi vbp 0 rrl_ota
 Vx ipg ip dc 0 ac 1
 Xnet ip in vip vin vcmi vpr rst 0 rrl_net
 Cgp vip 0 50f

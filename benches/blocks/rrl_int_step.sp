@@ -5,7 +5,7 @@ rrl_int block: release step and settling after a charge step of 1 pF x 30 mV
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 Vddi vddi 0 {vdd}
 
 * reset for 5 us and again from 40 us, 5 ns edges as from clkgen
@@ -14,7 +14,7 @@ Vrstb rstb 0 pwl(0 0 5u 0 5.005u {vdd} 40u {vdd} 40.005u 0)
 
 * vcmi through a probe, which reads the cell's DC load on it
 Vvcmi vcmi vcmix 0
-Xint vddi 0 ip in vip vin vcmix vpr vbp rst rrl_int
+Xint vddi 0 ip in vip vin vcmix vpr vbp rst 0 rrl_int
 Cgp vip 0 50f
 Cgn vin 0 50f
 

@@ -5,14 +5,14 @@ stage1 block levels: cascode and load margins, gain with the outputs at stage2's
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * inputs at vcmi
 Vinp xp vcmi dc 0 ac 0.5
 Vinn xn vcmi dc 0 ac -0.5
 
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
-Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb cmfb
+Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb 0 cmfb
 
 * stage2 level: diode-connected copy of its NMOS at its 20 uA
 XML2 lvl vbp vdd vdd sg13_hv_pmos w=20u l=2u

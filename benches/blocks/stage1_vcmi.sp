@@ -6,7 +6,7 @@ stage1 block input common-mode sweep: gm1 and tail headroom
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * both inputs on one swept source
 Vcm xcm 0 1
@@ -16,7 +16,7 @@ Vinn xn xcm 0
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
 
 * common-mode amplifier at its balance point, for vcmfb
-Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb cmfb
+Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb 0 cmfb
 
 * outputs held as in the noise bench, near their ss_cold level
 Vo1 o1dc 0 {vo1}

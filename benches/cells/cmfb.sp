@@ -7,14 +7,14 @@ cmfb common-mode transconductance into a copy of one steered load
 * supply and reference
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * outputs at vcmo plus a common offset and half the differential swing
 Vcm cm vcmo dc 0
 Vp outp cm dc 0
 Vn outn cm dc 0
 
-Xcm vdd 0 outp outn vcmo vbp vcmfb cmfb
+Xcm vdd 0 outp outn vcmo vbp vcmfb 0 cmfb
 
 * copy of one of stage1's steered loads, drain held at the load level
 XMS load vcmfb 0 0 sg13_hv_nmos w=10u l=8u

@@ -8,7 +8,7 @@ stage1 differential DC gain with its outputs at the level of stage2
 * supply and reference
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * inputs at vcmi, half the test signal on each side
 Vinp xp vcmi dc 0 ac 0.5
@@ -17,7 +17,7 @@ Vinn xn vcmi dc 0 ac -0.5
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
 
 * common-mode amplifier at its balance point, for vcmfb
-Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb cmfb
+Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb 0 cmfb
 
 * output level: a copy of stage2's NMOS at 20 uA
 XMO level level 0 0 sg13_hv_nmos w=4u l=1u

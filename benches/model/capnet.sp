@@ -4,7 +4,7 @@ towchop model: capnet's capacitors, summing-node parasitic and pseudo-resistance
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 Vst st 0 0
 Vstb stb 0 {vdd}
 

@@ -5,7 +5,7 @@ towchop model: ripple-reduction loop's transconductance, capacitors, integrator 
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * rrl_gm with its outputs held at stage2's gate level
 XML2 level vbp vdd vdd sg13_hv_pmos w=20u l=2u
@@ -14,7 +14,7 @@ Vgp vgp vcmi dc 0 ac 0.5
 Vgn vgn vcmi dc 0 ac -0.5
 Vop o1p level 0
 Von o1n level 0
-Xgm vdd 0 vgp vgn o1p o1n vbp rrl_gm
+Xgm vdd 0 vgp vgn o1p o1n vbp 0 rrl_gm
 
 * chop_rrl in phase 1, output side driven, integrator side held
 Von1 on1 0 {vdd}
@@ -33,7 +33,7 @@ Xnet ip2 in2 vip2 vin2 vcmi vpr 0 0 rrl_net
 * OTA with its common-mode loop, open, the input swept to vi = 0
 Vx ip3 vcmi dc 0 ac 0
 Vin3 in3 vcmi 0
-Xota vdd 0 ip3 in3 vip3 vin3 vip3 vin3 vcmi vbp rrl_ota
+Xota vdd 0 ip3 in3 vip3 vin3 vip3 vin3 vcmi vbp 0 rrl_ota
 Cgp vip3 0 50f
 Cgn vin3 0 50f
 

@@ -5,7 +5,7 @@ towchop model: stage1 transconductance, gate capacitance, DC gain, offset and in
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 
 * inputs at vcmi, test source in xp
 Vinp xp vcmi dc 0 ac 1
@@ -14,7 +14,7 @@ Vinn xn vcmi dc 0
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
 
 * common-mode amplifier at its balance point, for vcmfb
-Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb cmfb
+Xcm vdd 0 vcmo vcmo vcmo vbp vcmfb 0 cmfb
 
 * output level: a copy of stage2's NMOS at 20 uA
 XMO level level 0 0 sg13_hv_nmos w=4u l=1u

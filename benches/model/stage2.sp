@@ -4,7 +4,7 @@ towchop model: stage2 Miller capacitance and DC gain
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 Vst st 0 0
 Vstb stb 0 {vdd}
 
@@ -20,13 +20,13 @@ Vg2n vg2n 0 dc 0 ac -0.5
 Lop outp half 1g
 Lon outn half 1g
 Vhalf half 0 {vdd/2}
-X1 vdd 0 g2p g2n outp outn vbp st stb stage2
+X1 vdd 0 g2p g2n outp outn vbp st stb 0 stage2
 
 * copy 2: outputs held, gate driven through an ammeter
 Vop2 outp2 0 {vdd/2}
 Von2 outn2 0 {vdd/2}
 Vm gm2 g2p 0
-X2 vdd 0 gm2 g2n outp2 outn2 vbp st stb stage2
+X2 vdd 0 gm2 g2n outp2 outn2 vbp st stb 0 stage2
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ towchop model: stage2 DC gain over the output range
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
 Rib vdd ibias 10meg
-Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo bias
+Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo 0 vdd bias
 Vst st 0 0
 Vstb stb 0 {vdd}
 
@@ -21,7 +21,7 @@ Lop outp holdp 1g
 Lon outn holdn 1g
 Vholdp holdp 0 {vdd/2}
 Vholdn holdn 0 {vdd/2}
-X1 vdd 0 g2p g2n outp outn vbp st stb stage2
+X1 vdd 0 g2p g2n outp outn vbp st stb 0 stage2
 
 .control
 set num_threads=1
