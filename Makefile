@@ -78,7 +78,7 @@ REC ?= /tmp/towchop_rec
 JOBS ?= 4
 CROSSINGS := ss_high_hot,ff_low_cold,ff_low_hot,sf,fs,tt_low_hot,tt_high_cold,ss_low_hot
 
-.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5 rrl-off
+.PHONY: r3 r5 stress clkgen crossings crossings-cells spreads recovery f5 rrl-off power-down
 
 crossings: setup layout logic-cosim
 	signoff sim runs/crossings.toml gain supply startup --corner $(CROSSINGS) -j $(JOBS) --out $(REC)/crossings
@@ -110,6 +110,13 @@ recovery: setup layout
 # the 24 offset runs with rrl_en low, for the ripple with the loop off
 rrl-off: setup layout
 	signoff sim signoff/towchop.toml offset --corner tt --samples 8 --at temp=-40,27,105 --at rrl=0 -j $(JOBS) --out $(REC)/rrl_off
+
+# power-down: clkgen's pd path on ramps of 10 us and 10 ms, and the wake's bias and stage currents
+power-down: setup
+	for corner in tt ss_cold ff_hot; do \
+		$(PYTHON) -m towchop.blocks clkgen_pd --corner $$corner --folder $(REC)/clkgen_pd_$$corner || exit 1; \
+		$(PYTHON) -m towchop.blocks wake --corner $$corner --folder $(REC)/wake_$$corner || exit 1; \
+	done
 
 f5: setup
 	$(PYTHON) -m towchop.blocks rrl_int_leak --corner ff_hot --folder $(REC)/f5_ff_hot

@@ -1,7 +1,7 @@
 * Bias of towchop
 * vdd 3.0 to 3.6 V, 17 uA from vdd plus the 5 uA into ibias at tt. vbp 1.89 to 2.66 V, vbnc 1.34 to 1.38 V,
 * vcmi = vdd/3 (1.03 to 1.21 V), vbpc = vdd/6, vcmo = vdd/2 within 5 mV, vpr 0.40 to 0.93 V (ss_cold to ff_hot).
-* pdh, pdhb at full vdd swing; with pdh high every output sits at its rail and no current flows.
+* pdh, pdhb at full vdd swing; with pdh high every output sits at its rail and only leakage flows.
 .subckt bias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo pdh pdhb
 
 * NMOS reference
@@ -58,8 +58,8 @@ XCDR vpr vss cap_cmim w=30u l=30u
 * The chip's bias generator is off too, so ibias is tied down only to keep
 * the mirror gates defined. vpr's pull sits beside the replica's 0.5 uA,
 * where its leakage at 105 C is lost.
-XPDI ibias pdh vss vss sg13_hv_nmos w=0.5u l=0.6u   $ ties the reference gate; small, its leakage meets 5 uA
+XPDI ibias pdh vss vss sg13_hv_nmos w=0.5u l=0.6u   $ ties the reference gate; a few pA at 105 C against 5 uA
 XPDP vbp pdhb vdd vdd sg13_hv_pmos w=0.5u l=0.5u    $ every PMOS source off
 XPDC vbnc pdh vss vss sg13_hv_nmos w=0.5u l=0.6u    $ stage1's NMOS cascodes off
-XPDR vpr pdh vss vss sg13_hv_nmos w=0.5u l=0.6u     $ pseudo-resistor gates defined
+XPDR vpr pdh vss vss sg13_hv_nmos w=0.5u l=0.6u     $ pseudo-resistor gates defined; 4 pA at 105 C
 .ends bias

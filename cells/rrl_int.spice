@@ -42,6 +42,12 @@ XMPB pb vbp vdd vdd sg13_hv_pmos w=2u l=16u
 XMKA on vcmi pa pa sg13_hv_pmos w=2u l=4u                    $ Vsg 0.7 to 0.8 V at 0.25 uA
 XMKB op vcmi pb pb sg13_hv_pmos w=2u l=4u
 
+* power-down: NMOS mirror and cascode gates to vss
+* Each pull sits on a diode-connected node, away from the integrator's inputs and outputs.
+XPM nm pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ fixed sinks
+XPC nc pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ cascodes
+XPS vcmfb pdh vss vss sg13_hv_nmos w=0.5u l=0.6u             $ steered sinks
+
 * common-mode loop: difference-difference pairs
 * The vcmi side feeds vcmfb, so outputs above vcmi raise the steered sinks.
 XMTA ta vbp vdd vdd sg13_hv_pmos w=2u l=16u                  $ one unit
@@ -52,12 +58,6 @@ XMB3 dump sensen tb tb sg13_hv_pmos w=1u l=16u
 XMB4 vcmfb vcmi tb tb sg13_hv_pmos w=1u l=16u
 XMD vcmfb vcmfb vss vss sg13_hv_nmos w=1.5u l=30u            $ as the steered sinks, 1:1
 XMU dump dump vss vss sg13_hv_nmos w=1.5u l=30u              $ as XMD, so both pairs see equal drains
-
-* power-down: NMOS mirror and cascode gates to vss
-* Each pull sits on a diode-connected node, away from the integrator's inputs and outputs.
-XPM nm pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ fixed sinks
-XPC nc pdh vss vss sg13_hv_nmos w=0.5u l=0.6u                $ cascodes
-XPS vcmfb pdh vss vss sg13_hv_nmos w=0.5u l=0.6u             $ steered sinks
 .ends rrl_ota
 
 * integrating capacitors, reset switches and pseudo-resistors

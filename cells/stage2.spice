@@ -32,7 +32,7 @@ XSOP outp stb outn vdd sg13_hv_pmos w=4u l=0.5u      $ 7 kohm at vdd/2 (tt), bes
 * lands on g2p and g2n alike.
 XPOP outp pdh vss vss sg13_hv_nmos w=0.5u l=0.6u    $ outputs parked; only leakage to hold once the loads are off
 XPON outn pdh vss vss sg13_hv_nmos w=0.5u l=0.6u
-XPGP g2p pdh vss vss sg13_hv_nmos w=0.3u l=0.6u     $ minimum: g2p and g2n are high-impedance nodes while running
+XPGP g2p pdh vss vss sg13_hv_nmos w=0.3u l=0.6u     $ minimum, 3 pA at 105 C: g2p and g2n are high-impedance nodes while running
 XPGN g2n pdh vss vss sg13_hv_nmos w=0.3u l=0.6u
 
 * wire load estimate, removed once drawn

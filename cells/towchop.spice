@@ -1,5 +1,6 @@
 * towchop: chopper-stabilised capacitively coupled instrumentation amplifier
-* vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 121 uA at tt. Inputs near vdd/2; outputs at vdd/2 plus or minus 0.25 V.
+* vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, about 121 uA at tt and under 10 nA with pd high. Inputs near vdd/2; outputs at vdd/2
+* plus or minus 0.25 V, parked at vss with pd high.
 .subckt towchop vdd vss vddd ibias clk chop_en settle rrl_en pd inp inn outp outn
 
 * clocks

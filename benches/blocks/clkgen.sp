@@ -108,6 +108,8 @@ save v(xclk.xnor1.mid) v(xclk.xnor2.mid) v(xclk.xin1g.mid) v(xclk.xin1bg.mid) v(
 save v(xclk.xfb1g.mid) v(xclk.xfb1bg.mid) v(xclk.xfb2g.mid) v(xclk.xfb2bg.mid) v(xclk.xmd1g.mid) v(xclk.xmd1bg.mid)
 save v(xclk.xmd2g.mid) v(xclk.xmd2bg.mid)
 save v(xclk.clkgb) v(xclk.clkg) v(xclk.settleb) v(xclk.settled) v(xclk.xgate.mid)
+save v(pdh) v(pdhb) v(xclk.pq) v(xclk.pqb) v(xclk.pdhi) v(xclk.pdhbi) v(xclk.xlspd.ta) v(xclk.xlspd.tb)
+save v(xclk.pdb) v(xclk.pdd) v(xclk.clkenb) v(xclk.clken) v(xclk.xcen.mid)
 run
 let half = vdd/2
 let vlow = 0.1*vdd
@@ -472,6 +474,7 @@ set nodes = ( $nodes xclk.xnor1.mid xclk.xnor2.mid xclk.xin1g.mid xclk.xin1bg.mi
 set nodes = ( $nodes xclk.xfb1g.mid xclk.xfb1bg.mid xclk.xfb2g.mid xclk.xfb2bg.mid xclk.xmd1g.mid xclk.xmd1bg.mid )
 set nodes = ( $nodes xclk.xmd2g.mid xclk.xmd2bg.mid )
 set nodes = ( $nodes rst rstb xclk.rq xclk.rqb xclk.rsti xclk.rstbi xclk.xlsrst.ta xclk.xlsrst.tb )
+set nodes = ( $nodes pdh pdhb xclk.pq xclk.pqb xclk.pdhi xclk.pdhbi xclk.xlspd.ta xclk.xlspd.tb )
 let top = vdd
 foreach node $nodes
   let m = -1
@@ -496,6 +499,7 @@ end
 set nodes = ( xclk.clkgb xclk.clkg xclk.settleb xclk.settled xclk.xgate.mid )
 set nodes = ( $nodes xclk.enb xclk.run xclk.mset xclk.mb xclk.m xclk.sset xclk.shold xclk.rstd xclk.rstdb )
 set nodes = ( $nodes xclk.xrung.mid xclk.xrun.mid xclk.xmset.mid xclk.xmst.mid xclk.xsset.mid xclk.xshold.mid xclk.xslv.mid )
+set nodes = ( $nodes xclk.pdb xclk.pdd xclk.clkenb xclk.clken xclk.xcen.mid )
 let top = vddd
 foreach node $nodes
   let m = -1
