@@ -18,9 +18,11 @@ Rset setsrc settle 1k
 * rrl_en rises at 4u, then drops from 113u to 116u inside a phase 2
 Vrrl rrlsrc 0 pwl(0 0 4u 0 4.01u {vddd} 113u {vddd} 113.01u 0 116u 0 116.01u {vddd})
 Rrrl rrlsrc rrl_en 1k
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
 
-Xclk vdd 0 vddd clk chop_en settle rrl_en in1 in1b in2 in2b fb1 fb1b fb2 fb2b
-+ md1 md1b md2 md2b st stb rst rstb clkgen
+Xclk vdd 0 vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b
++ md1 md1b md2 md2b st stb rst rstb pdh pdhb clkgen
 
 * chopper loads
 Vina ina 0 {vdd/2+2.5m}
@@ -63,9 +65,11 @@ Cst st 0 0.5p
 Cstb stb 0 0.5p
 Crst rst 0 160f
 Crstb rstb 0 160f
+Cpdh pdh 0 250f
+Cpdhb pdhb 0 60f
 
 * power-up: a second clkgen whose supplies ramp from zero with settle high.
-* chop_en and rrl_en are high as well, so only settle holds the reset.
+* chop_en and rrl_en are high as well and pd is low, so only settle holds the reset.
 Vddpu vddpu 0 pwl(0 0 10u {vdd})
 Vdddpu vdddpu 0 pwl(0 0 10u {vddd})
 Bclkpu clkpusrc 0 v=v(clksrc)*v(vdddpu)/{vddd}
@@ -73,8 +77,9 @@ Rclkpu clkpusrc clkpu 1k
 Rsetpu vdddpu settlepu 1k
 Renpu vdddpu chop_enpu 1k
 Rrrlpu vdddpu rrl_enpu 1k
-Xpu vddpu 0 vdddpu clkpu chop_enpu settlepu rrl_enpu in1pu in1bpu in2pu in2bpu fb1pu fb1bpu fb2pu fb2bpu
-+ md1pu md1bpu md2pu md2bpu stpu stbpu rstpu rstbpu clkgen
+Rpdpu pdpu 0 1k
+Xpu vddpu 0 vdddpu clkpu chop_enpu settlepu rrl_enpu pdpu in1pu in1bpu in2pu in2bpu fb1pu fb1bpu fb2pu fb2bpu
++ md1pu md1bpu md2pu md2bpu stpu stbpu rstpu rstbpu pdhpu pdhbpu clkgen
 Crstpu rstpu 0 160f
 Crstbpu rstbpu 0 160f
 
@@ -103,6 +108,8 @@ save v(xclk.xnor1.mid) v(xclk.xnor2.mid) v(xclk.xin1g.mid) v(xclk.xin1bg.mid) v(
 save v(xclk.xfb1g.mid) v(xclk.xfb1bg.mid) v(xclk.xfb2g.mid) v(xclk.xfb2bg.mid) v(xclk.xmd1g.mid) v(xclk.xmd1bg.mid)
 save v(xclk.xmd2g.mid) v(xclk.xmd2bg.mid)
 save v(xclk.clkgb) v(xclk.clkg) v(xclk.settleb) v(xclk.settled) v(xclk.xgate.mid)
+save v(pdh) v(pdhb) v(xclk.pq) v(xclk.pqb) v(xclk.pdhi) v(xclk.pdhbi) v(xclk.xlspd.ta) v(xclk.xlspd.tb)
+save v(xclk.pdb) v(xclk.pdd) v(xclk.clkenb) v(xclk.clken) v(xclk.xcen.mid)
 run
 let half = vdd/2
 let vlow = 0.1*vdd
@@ -467,6 +474,7 @@ set nodes = ( $nodes xclk.xnor1.mid xclk.xnor2.mid xclk.xin1g.mid xclk.xin1bg.mi
 set nodes = ( $nodes xclk.xfb1g.mid xclk.xfb1bg.mid xclk.xfb2g.mid xclk.xfb2bg.mid xclk.xmd1g.mid xclk.xmd1bg.mid )
 set nodes = ( $nodes xclk.xmd2g.mid xclk.xmd2bg.mid )
 set nodes = ( $nodes rst rstb xclk.rq xclk.rqb xclk.rsti xclk.rstbi xclk.xlsrst.ta xclk.xlsrst.tb )
+set nodes = ( $nodes pdh pdhb xclk.pq xclk.pqb xclk.pdhi xclk.pdhbi xclk.xlspd.ta xclk.xlspd.tb )
 let top = vdd
 foreach node $nodes
   let m = -1
@@ -491,6 +499,7 @@ end
 set nodes = ( xclk.clkgb xclk.clkg xclk.settleb xclk.settled xclk.xgate.mid )
 set nodes = ( $nodes xclk.enb xclk.run xclk.mset xclk.mb xclk.m xclk.sset xclk.shold xclk.rstd xclk.rstdb )
 set nodes = ( $nodes xclk.xrung.mid xclk.xrun.mid xclk.xmset.mid xclk.xmst.mid xclk.xsset.mid xclk.xshold.mid xclk.xslv.mid )
+set nodes = ( $nodes xclk.pdb xclk.pdd xclk.clkenb xclk.clken xclk.xcen.mid )
 let top = vddd
 foreach node $nodes
   let m = -1
