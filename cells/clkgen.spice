@@ -110,14 +110,14 @@ Xfb1g d1 stb fb1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one invert
 Xfb1bg d1b st fb1bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xfb1 fb1n fb1 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in1
 Xfb1b fb1bn fb1b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in1b
-XCfb1 fb1 vss cap_cmim w=4.9u l=4.9u $ 36 fF: 10 fF of drawn chop_fb gates and 80 fF of wire up to in1's 66 and 60 fF
-XCfb1b fb1b vss cap_cmim w=4.7u l=4.7u $ 33 fF: 11 fF of drawn chop_fb gates and 80 fF of wire up to in1b's 65 and 60 fF
+XCfb1 fb1 vss cap_cmim w=4.65u l=4.65u $ 32 fF: 10 fF of drawn chop_fb gates, 3.4 fF of chop_pf gates and 80 fF of wire up to in1's 66 and 60 fF
+XCfb1b fb1b vss cap_cmim w=4.4u l=4.4u $ 29 fF: 11 fF of drawn chop_fb gates, 4.5 fF of chop_pf gates and 80 fF of wire up to in1b's 65 and 60 fF
 Xfb2g d2 stb fb2n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter
 Xfb2bg d2b st fb2bn vdd vss clkgen_nor wn=0.6u wp=1.2u $ small, drives one inverter
 Xfb2 fb2n fb2 vdd vss clkgen_inv wn=0.3u lenn=1.4u wp=0.6u lenp=0.8u $ as in2
 Xfb2b fb2bn fb2b vdd vss clkgen_inv wn=0.3u lenn=1u wp=0.6u lenp=0.75u $ as in2b
-XCfb2 fb2 vss cap_cmim w=4.9u l=4.9u $ as fb1
-XCfb2b fb2b vss cap_cmim w=4.7u l=4.7u $ as fb1b
+XCfb2 fb2 vss cap_cmim w=4.65u l=4.65u $ as fb1
+XCfb2b fb2b vss cap_cmim w=4.4u l=4.4u $ as fb1b
 
 * md gates are never disabled, the tied inputs keep their delay equal to the others
 Xmd1g d1 vdd md1n vdd vss clkgen_nand wn=0.6u wp=0.6u $ small, drives one inverter

@@ -12,7 +12,7 @@ Xbias vdd vss ibias vbp vbnc vbpc vpr vcmi vcmo bias
 
 * input chopper and capacitors
 Xchin inp inn cinp cinn in1 in1b in2 in2b vdd vss chop_in
-Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd vss capnet
+Xcap cinp cinn fbp fbn pfp pfn xp xn vcmi vpr vcmo st stb vdd vss capnet
 
 * first stage and its common-mode loop
 Xs1 vdd vss xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
@@ -25,6 +25,12 @@ Xs2 vdd vss g2p g2n outp outn vbp st stb stage2
 * feedback chopper
 * outn faces fbp and outp faces fbn in phase 1, so the loop is negative.
 Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd vss chop_fb
+
+* input-impedance boost
+* outp faces pfp in phase 1, as inp faces cinp, so Cpf moves each Cin bottom
+* plate by the step the bridge would otherwise supply. The loop is positive,
+* and its gain at an edge, Cpf G / (Cin + Cpf + Cpar), stays under 32/33.
+Xchpf outp outn pfp pfn fb1 fb1b fb2 fb2b vdd vss chop_pf
 
 * ripple-reduction loop
 * The offset current into o1p raises vi, so rrl_gm takes vi reversed and draws
@@ -50,6 +56,8 @@ CWST st vss 150f
 CWSTB stb vss 150f
 CWFP fbp vss 40f
 CWFN fbn vss 40f
+CWPP pfp vss 40f
+CWPN pfn vss 40f
 CWRST rst vss 100f
 CWIP ip vss 20f
 CWIN in vss 20f

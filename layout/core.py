@@ -303,7 +303,19 @@ def draw_chop_fb():
 # capnet
 UNIT_PITCH = 14.8
 COLUMN_PITCH = 16.4
-ROWS, COLUMNS = 11, 6
+ROWS, COLUMNS = 12, 6
+
+# Cfb and Cpf fill the two centre rows of columns 3 and 4, and the pattern maps
+# onto itself when turned about the array's centre. The spare sites are dummies
+# at the ends of the outer columns, which leave each side's input centroid 0.16
+# of a row pitch from its feedback unit, up on one side and down on the other,
+# so a linear gradient cancels in the differential gain.
+CENTRE = {(6, 3): "pfp", (7, 3): "fbp", (6, 4): "fbn", (7, 4): "pfn"}
+SPARE = {(1, 1), (1, 5), (12, 2), (12, 6)}
+
+# Metal3 buses under the centre rows, (row, height in the row)
+BUSES = {"pfp": (6, 2.95), "cinp": (6, 6.45), "fbn": (6, 9.95),
+         "fbp": (7, 2.95), "cinn": (7, 6.45), "pfn": (7, 9.95)}
 
 
 def hline(cell, level, x0, x1, y, width=0.3):
@@ -331,11 +343,39 @@ def terminal(cell, x, y, strip, depth, high=3):
 
 def bus_or_spine(net):
     """Height of the Metal3 bus or TopMetal2 spine that carries net across the array."""
-    middle = (ROWS + 1) // 2
-    offsets = {"fbp": 2.95, "cinp": 4.95, "cinn": 7.95, "fbn": 9.95}
-    if net in offsets:
-        return middle * UNIT_PITCH + offsets[net]
+    if net in BUSES:
+        row, height = BUSES[net]
+        return row * UNIT_PITCH + height
     return {"xp": (ROWS + 1) * UNIT_PITCH + 6.45, "xn": 6.45}[net]
+
+
+def site(r, c):
+    """(kind, side) of an array site; ring and spare sites are dummies."""
+    if r in (0, ROWS + 1) or c in (0, COLUMNS + 1) or (r, c) in SPARE:
+        return "dummy", None
+    if (r, c) in CENTRE:
+        return CENTRE[(r, c)][:2], CENTRE[(r, c)][2]
+    return "in", "p" if c % 2 else "n"
+
+
+def top_plate(r, c):
+    kind, side = site(r, c)
+    return {"dummy": "vss", "pf": f"cin{side}"}.get(kind, f"x{side}")
+
+
+def plate_tap(top, x, y, outward, strip):
+    """Cpf's top plate out into the column gap and down to its input plate's Metal4 strip.
+
+    x, y is the unit's origin and outward -1 or 1 the gap's side. The landing
+    keeps TopMetal1 1.67 um from the next column's plate, the TM1.b space.
+    """
+    centre = x + (-1.32 if outward < 0 else 14.22)
+    edge = x + (1.0 if outward < 0 else 11.9)
+    rect(top, METAL[6], edge, y + 5.45, centre + outward * 0.66, y + 7.45)
+    rect(top, VIA[5], centre - 0.21, y + 6.24, centre + 0.21, y + 6.66)
+    rect(top, METAL[5], centre - 0.31, y + 6.14, centre + 0.31, y + 6.76)
+    rect(top, VIA[4], centre - 0.095, y + 6.355, centre + 0.095, y + 6.545)
+    rect(top, METAL[4], centre + 0.31 * outward, y + 6.14, strip, y + 6.76)
 
 
 @drawn
@@ -344,26 +384,29 @@ def draw_capnet():
     unit = device("cmim", w="12.9u", l="12.9u")
     p, q = UNIT_PITCH, COLUMN_PITCH
 
-    # array sites: ring of dummies around 11 rows by 6 columns
-    # Columns alternate P and N, so each side's input units share their centroid
-    # with the side's own feedback unit in the middle row.
+    # array sites: ring of dummies around 12 rows by 6 columns
+    # Columns alternate P and N, so each side's input units lie around its
+    # feedback unit in the centre rows.
     side = {c: ("p" if c % 2 else "n") for c in range(1, COLUMNS + 1)}
-    middle = (ROWS + 1) // 2
-    feedback = {3: "fbp", 4: "fbn"}
     for r in range(ROWS + 2):
         for c in range(COLUMNS + 2):
             place(top, unit, c * q, r * p)
 
-    # top plates: bridges down each column
+    # top plates: bridges down each column where neighbours share a net
+    # The spare dummies join the ring through the same bridges and a Metal5 fill.
     for c in range(1, COLUMNS + 1):
-        for r in range(1, ROWS):
+        for r in range(ROWS + 1):
+            if top_plate(r, c) != top_plate(r + 1, c):
+                continue
             rect(top, METAL[6], c * q + 4.95, r * p + 12.6, c * q + 7.95, (r + 1) * p + 0.3)
+            if top_plate(r, c) == "vss":
+                rect(top, METAL[5], c * q - 0.6, r * p + 13.5, c * q + 13.5, (r + 1) * p - 0.6)
 
     # top plates: TopMetal2 spines over the top (xp) and bottom (xn) dummy rows
     right = (COLUMNS + 1) * q + 13.5
     frame = 2.6
-    jog = {"xp": right + frame + 3.0, "xn": right + frame + 4.0, "fbn": right + frame + 5.0,
-           "cinn": right + frame + 6.0, "cinp": right + frame + 7.0, "fbp": right + frame + 8.0}
+    order = ("xp", "xn", "fbn", "cinn", "cinp", "fbp", "pfn", "pfp")
+    jog = {net: right + frame + 3.0 + index for index, net in enumerate(order)}
     spine = {net: bus_or_spine(net) for net in ("xp", "xn")}
     for c in range(1, COLUMNS + 1):
         net = "x" + side[c]
@@ -376,25 +419,45 @@ def draw_capnet():
         stack(top, jog[net], spine[net], 4, 7)
         label(top, 6, net, jog[net], spine[net])
 
-    # bottom plates: Metal4 under each column, Metal3 buses under the middle row
-    bus = {net: bus_or_spine(net) for net in ("fbp", "cinp", "cinn", "fbn")}
+    # top plates: Cpf cuts its column in two, so a TopMetal2 strap joins the halves over it
+    for (r, c), net in CENTRE.items():
+        if not net.startswith("pf"):
+            continue
+        for row in (r - 1, r + 1):
+            stack(top, c * q + 6.45, row * p + 6.45, 6, 7)
+        rect(top, METAL[7], c * q + 5.45, (r - 1) * p + 5.45, c * q + 7.45, (r + 1) * p + 7.45)
+
+    # bottom plates: Metal4 under each column, Metal3 buses under the centre rows
+    # The Cpf and Cfb units' own strips lie on the far side of the column.
+    bus = {net: bus_or_spine(net) for net in BUSES}
+    near = {"p": 2.0, "n": 10.9}
+    far = {"p": 10.9, "n": 2.0}
     for net in bus:
-        hline(top, 3, q + 1.0, jog[net] + 0.25, bus[net], 1.0)
+        start = q + 1.0
+        if net.startswith("pf"):
+            column = next(c for (_, c), name in CENTRE.items() if name == net)
+            start = column * q + far[side[column]] - 0.5
+        hline(top, 3, start, jog[net] + 0.25, bus[net], 1.0)
         label(top, 3, net, jog[net] - 3.0, bus[net])
     for c in range(1, COLUMNS + 1):
-        near, far = (2.0, 10.9) if side[c] == "p" else (10.9, 2.0)
-        x = c * q + near
-        rect(top, METAL[4], x - 0.5, p - 0.6, x + 0.5, ROWS * p + 13.5)
+        rows = [r for r in range(1, ROWS + 1) if site(r, c)[0] == "in"]
+        x = c * q + near[side[c]]
+        rect(top, METAL[4], x - 0.5, min(rows) * p - 0.6, x + 0.5, max(rows) * p + 13.5)
         cuts(top, VIA[3], x - 0.5, bus["cin" + side[c]] - 0.5, x + 0.5, bus["cin" + side[c]] + 0.5)
         for r in range(1, ROWS + 1):
-            if r == middle and c in feedback:
-                x = c * q + far
-                y = bus[feedback[c]]
+            kind, _ = site(r, c)
+            if kind == "dummy":
+                continue
+            x = c * q + near[side[c]]
+            if kind != "in":
+                x = c * q + far[side[c]]
+                y = bus[CENTRE[(r, c)]]
                 rect(top, METAL[4], x - 0.5, r * p + 1.0, x + 0.5, r * p + 11.9)
                 cuts(top, VIA[3], x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-            else:
-                x = c * q + near
             cuts(top, VIA[4], x - 0.5, r * p + 5.45, x + 0.5, r * p + 7.45)
+            if kind == "pf":
+                outward = -1 if side[c] == "p" else 1
+                plate_tap(top, c * q, r * p, outward, c * q + near[side[c]] - 0.5 * outward)
 
     # dummies: plates shorted on a Metal5 frame at vss
     left, bottom, high = -0.6, -0.6, (ROWS + 1) * p + 13.5
@@ -420,11 +483,11 @@ def draw_capnet():
             cuts(top, VIA[5], *tv, 0.42, 0.42)
 
     # switches and pseudo-resistors beside the array
-    x0 = right + frame + 10.0
+    x0 = right + frame + 12.0
     draw_switches(top, x0, jog)
 
     # vss from the frame to the switches' rail
-    y = 4 * p + 6.45
+    y = 3 * p + 6.45
     stack(top, right + frame / 2, y, 2, 5)
     hline(top, 2, right + frame / 2, x0 + 0.8, y, 0.6)
     return top
@@ -441,12 +504,14 @@ def draw_switches(top, x0, jog):
     rail = {"vss": 0.4, "st": 1.7, "stb": 14.5, "vdd": 15.8, "vcmi": 17.4, "vcmo": 19.0, "vpr": 20.6}
     width = {"vss": 0.8, "vdd": 0.8}
     # rows: (switched net, common mode, NMOS width, PMOS width, channel bottom)
-    rows = [("xp", "vcmi", 1, 1, 150.0), ("fbn", "vcmo", 1, 1, 106.0), ("cinn", "vcmo", 2, 4, 99.0),
-            ("cinp", "vcmo", 2, 4, 86.0), ("fbp", "vcmo", 1, 1, 78.0), ("xn", "vcmi", 1, 1, 32.0)]
+    # Each row keeps its Metal3 lines clear of the bus heights.
+    rows = [("xp", "vcmi", 1, 1, 165.0), ("pfn", "vcmo", 1, 1, 135.0), ("cinn", "vcmo", 2, 4, 125.0),
+            ("fbp", "vcmo", 1, 1, 118.0), ("fbn", "vcmo", 1, 1, 84.0), ("cinp", "vcmo", 2, 4, 74.0),
+            ("pfp", "vcmo", 1, 1, 66.0), ("xn", "vcmi", 1, 1, 32.0)]
     low, high = rows[-1][4] - 3.0, rows[0][4] + 6.0
     for net, x in rail.items():
         if net in ("vcmi", "vcmo", "vpr"):
-            vline(top, 4, x0 + x, 10.0, 175.0, 0.8)
+            vline(top, 4, x0 + x, 10.0, 190.0, 0.8)
             label(top, 4, net, x0 + x, 120.0)
         else:
             vline(top, 2, x0 + x, low, high, width.get(net, 0.6))
@@ -488,7 +553,7 @@ def draw_switches(top, x0, jog):
     rect(top, NWELL, x0 + 7.9, low - 1.0, x0 + 13.6, high - 3.0)
 
     # pseudo-resistors: two in series, each pair in its own well on its middle node
-    for net, y in (("xp", 165.0), ("xn", 15.0)):
+    for net, y in (("xp", 180.0), ("xn", 15.0)):
         x = x0 + 3.0
         place(top, resistor, x, y)
         place(top, resistor, x, y + 3.0)
@@ -510,7 +575,7 @@ def draw_switches(top, x0, jog):
         vline(top, 4, jog[net], min(y + 2.2, bus_or_spine(net)), max(y + 2.2, bus_or_spine(net)))
 
     # one thick-oxide region over every device and tap
-    rect(top, TGO, x0 + 2.0, 12.0, x0 + 22.0, 172.0)
+    rect(top, TGO, x0 + 2.0, 12.0, x0 + 22.0, 187.0)
 
 
 # stage1

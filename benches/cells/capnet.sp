@@ -15,8 +15,10 @@ Vcinp cinp 0 dc {vdd/2} ac 0
 Vcinn cinn 0 dc {vdd/2} ac 0
 Vfbp fbp 0 dc {vdd/2} ac 0
 Vfbn fbn 0 dc {vdd/2} ac 0
+Vpfp pfp 0 {vdd/2}
+Vpfn pfn 0 {vdd/2}
 
-Xdut cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd vss capnet
+Xdut cinp cinn fbp fbn pfp pfn xp xn vcmi vpr vcmo st stb vdd vss capnet
 
 .control
 set num_threads=1

@@ -15,15 +15,19 @@ Vcinp cinp1 0 dc {vdd/2} ac 0
 Vcinn cinn1 0 dc {vdd/2} ac 0
 Vfbp fbp1 0 dc {vdd/2} ac 0
 Vfbn fbn1 0 dc {vdd/2} ac 0
-X1 cinp1 cinn1 fbp1 fbn1 xp1 xn1 vcmi vpr vcmo st stb vdd 0 capnet
+Vpfp pfp1 0 {vdd/2}
+Vpfn pfn1 0 {vdd/2}
+X1 cinp1 cinn1 fbp1 fbn1 pfp1 pfn1 xp1 xn1 vcmi vpr vcmo st stb vdd 0 capnet
 
 * copy 2: bottom plates at their levels, a test current into xp2
 Vcinp2 cinp2 0 {vdd/2}
 Vcinn2 cinn2 0 {vdd/2}
 Vfbp2 fbp2 0 {vdd/2}
 Vfbn2 fbn2 0 {vdd/2}
+Vpfp2 pfp2 0 {vdd/2}
+Vpfn2 pfn2 0 {vdd/2}
 Ixp 0 xp2 dc 0 ac 0
-X2 cinp2 cinn2 fbp2 fbn2 xp2 xn2 vcmi vpr vcmo st stb vdd 0 capnet
+X2 cinp2 cinn2 fbp2 fbn2 pfp2 pfn2 xp2 xn2 vcmi vpr vcmo st stb vdd 0 capnet
 
 * Only the pseudo-resistors hold xp2 and xn2, so the operating point can
 * land a few hundred mV off vcmi; the nodesets start it near vcmi.
