@@ -7,15 +7,15 @@
 * fb phase lines light.
 
 * phase 1, straight
-XNac a ph1 c vss sg13_hv_nmos w=1u l=0.6u $ 6 kohm as a pair at ss_cold, 1.75 V in: 1.5 ns into 250 fF
+XNac a ph1 c vss sg13_hv_nmos w=1u l=0.6u $ 5.7 kohm as a pair at ss_cold over the output range: 1.4 ns into 250 fF
 XPac a ph1b c vdd sg13_hv_pmos w=2u l=0.5u $ channel charge cancels the nmos at vdd/2
-XNbd b ph1 d vss sg13_hv_nmos w=1u l=0.6u $ 6 kohm as a pair at ss_cold, 1.75 V in: 1.5 ns into 250 fF
+XNbd b ph1 d vss sg13_hv_nmos w=1u l=0.6u $ 5.7 kohm as a pair at ss_cold over the output range: 1.4 ns into 250 fF
 XPbd b ph1b d vdd sg13_hv_pmos w=2u l=0.5u $ channel charge cancels the nmos at vdd/2
 
 * phase 2, crossed
-XNad a ph2 d vss sg13_hv_nmos w=1u l=0.6u $ 6 kohm as a pair at ss_cold, 1.75 V in: 1.5 ns into 250 fF
+XNad a ph2 d vss sg13_hv_nmos w=1u l=0.6u $ 5.7 kohm as a pair at ss_cold over the output range: 1.4 ns into 250 fF
 XPad a ph2b d vdd sg13_hv_pmos w=2u l=0.5u $ channel charge cancels the nmos at vdd/2
-XNbc b ph2 c vss sg13_hv_nmos w=1u l=0.6u $ 6 kohm as a pair at ss_cold, 1.75 V in: 1.5 ns into 250 fF
+XNbc b ph2 c vss sg13_hv_nmos w=1u l=0.6u $ 5.7 kohm as a pair at ss_cold over the output range: 1.4 ns into 250 fF
 XPbc b ph2b c vdd sg13_hv_pmos w=2u l=0.5u $ channel charge cancels the nmos at vdd/2
 
 .ends chop_pf
