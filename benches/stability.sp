@@ -28,12 +28,13 @@ Xclk vdd 0 vddd clk chop_en settle rrl_en pd in1 in1b in2 in2b fb1 fb1b fb2 fb2b
 + pdh pdhb clkgen
 Xbias vdd 0 ibias vbp vbnc vbpc vpr vcmi vcmo pdh pdhb bias
 Xchin inp inn cinp cinn in1 in1b in2 in2b vdd 0 chop_in
-Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd 0 capnet
+Xcap cinp cinn fbp fbn pfp pfn xp xn vcmi vpr vcmo st stb vdd 0 capnet
 Xs1 vdd 0 xp xn o1p o1n vbp vbpc vbnc ibias vcmfb stage1
 Xcm vdd 0 outp outn vcmo vbp vcmfb pdh cmfb
 Xchmid o1p o1n g2p g2n md1 md1b md2 md2b vdd 0 chop_mid
 Xs2 vdd 0 g2p g2n outps outns vbp st stb pdh stage2
 Xchfb outn outp fbp fbn fb1 fb1b fb2 fb2b vdd 0 chop_fb
+Xchpf outp outn pfp pfn fb1 fb1b fb2 fb2b vdd 0 chop_pf
 Xchrrl outp outn ip in md1 md1b md2 md2b vdd 0 chop_rrl
 Xint vdd 0 ip in vip vin vcmi vpr vbp rst pdh rrl_int
 Xgm vdd 0 vin vip o1p o1n vbp pdh rrl_gm
@@ -43,6 +44,8 @@ CLn outn 0 2p
 * wire loads, as in towchop
 CWFP fbp 0 40f
 CWFN fbn 0 40f
+CWPP pfp 0 40f
+CWPN pfn 0 40f
 CWRST rst 0 100f
 CWIP ip 0 20f
 CWIN in 0 20f

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kit, measure, post
 from .blocks import cell_text
 
-LEAVES = ["chop_in", "chop_fb", "chop_mid", "capnet", "stage1", "cmfb", "stage2", "clkgen", "bias", "chop_rrl", "rrl_int", "rrl_gm"]
+LEAVES = ["chop_in", "chop_fb", "chop_pf", "chop_mid", "capnet", "stage1", "cmfb", "stage2", "clkgen", "bias", "chop_rrl", "rrl_int", "rrl_gm"]
 
 
 def compose(deck, corner, extracted):

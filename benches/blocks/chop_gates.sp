@@ -1,5 +1,5 @@
 chopper gate loads: charge into each phase net over a full swing
-*cells: chop_in chop_fb chop_mid chop_rrl
+*cells: chop_in chop_fb chop_pf chop_mid chop_rrl
 .csparam vsup={vdd}
 
 Vdd vdd 0 {vdd}
@@ -19,6 +19,13 @@ Cfc fc 0 250f
 Cfd fd 0 250f
 Rfc fc fa 1g
 Rfd fd fb 1g
+Vpa pa 0 {vdd/2}
+Vpb pb 0 {vdd/2}
+Xpf pa pb pc pd g_pf1 g_pf1b g_pf2 g_pf2b vdd 0 chop_pf
+Cpc pc 0 250f
+Cpd pd 0 250f
+Rpc pc pa 1g
+Rpd pd pb 1g
 Vma ma 0 0.9
 Vmb mb 0 0.9
 Xmd ma mb mc md g_md1 g_md1b g_md2 g_md2b vdd 0 chop_mid
@@ -45,6 +52,10 @@ Vfb1 g_fb1 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 Vfb1b g_fb1b 0 pwl(0 {vdd} 3u {vdd} {3u+edge} 0)
 Vfb2 g_fb2 0 pwl(0 0 5u 0 {5u+edge} {vdd})
 Vfb2b g_fb2b 0 pwl(0 {vdd} 7u {vdd} {7u+edge} 0)
+Vpf1 g_pf1 0 pwl(0 0 1u 0 {1u+edge} {vdd})
+Vpf1b g_pf1b 0 pwl(0 {vdd} 3u {vdd} {3u+edge} 0)
+Vpf2 g_pf2 0 pwl(0 0 5u 0 {5u+edge} {vdd})
+Vpf2b g_pf2b 0 pwl(0 {vdd} 7u {vdd} {7u+edge} 0)
 Vmd1 g_md1 0 pwl(0 0 1u 0 {1u+edge} {vdd})
 Vmd1b g_md1b 0 pwl(0 {vdd} 3u {vdd} {3u+edge} 0)
 Vmd2 g_md2 0 pwl(0 0 5u 0 {5u+edge} {vdd})
@@ -57,7 +68,7 @@ Vrrl2b g_rrl2b 0 pwl(0 {vdd} 7u {vdd} {7u+edge} 0)
 .options method=gear reltol=1e-4
 .control
 tran 0.1n 8u
-foreach ch in fb md rrl
+foreach ch in fb pf md rrl
   meas tran q1 integ i(v{$ch}1) from=0.9u to=1.9u
   meas tran q1b integ i(v{$ch}1b) from=2.9u to=3.9u
   meas tran q2 integ i(v{$ch}2) from=4.9u to=5.9u

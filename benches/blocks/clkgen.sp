@@ -1,5 +1,5 @@
 clkgen block bench: non-overlap, phase lengths, current, settle, hold, integrator reset, power-up and rail excursion
-*cells: clkgen chop_in chop_fb chop_mid chop_rrl
+*cells: clkgen chop_in chop_fb chop_pf chop_mid chop_rrl
 .csparam vdd={vdd}
 .csparam vddd={vddd}
 
@@ -35,6 +35,9 @@ Vfbb fbb 0 {vdd/2-80m}
 Xfb fba fbb fbc fbd fb1 fb1b fb2 fb2b vdd 0 chop_fb
 Cfbc fbc 0 250f
 Cfbd fbd 0 250f
+Xpf fba fbb pfc pfd fb1 fb1b fb2 fb2b vdd 0 chop_pf
+Cpfc pfc 0 250f
+Cpfd pfd 0 250f
 Vmda mda 0 0.9
 Vmdb mdb 0 0.9
 Xmd mda mdb mdc mdd md1 md1b md2 md2b vdd 0 chop_mid

@@ -12,7 +12,7 @@ Vfp fbp 0 {vdd/2}
 Vfn fbn 0 {vdd/2}
 Vst st 0 0
 Vstb stb 0 {vdd}
-Xcap cinp cinn fbp fbn xp xn vcmi vpr vcmo st stb vdd 0 capnet
+Xcap cinp cinn fbp fbn pfp pfn xp xn vcmi vpr vcmo st stb vdd 0 capnet
 
 * 10 pA into xp, none into xn
 Ixp 0 xp dc 10p ac 1

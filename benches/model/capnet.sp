@@ -15,8 +15,8 @@ Vcinp cinp1 0 dc {vdd/2} ac 0
 Vcinn cinn1 0 dc {vdd/2} ac 0
 Vfbp fbp1 0 dc {vdd/2} ac 0
 Vfbn fbn1 0 dc {vdd/2} ac 0
-Vpfp pfp1 0 {vdd/2}
-Vpfn pfn1 0 {vdd/2}
+Vpfp pfp1 0 dc {vdd/2} ac 0
+Vpfn pfn1 0 dc {vdd/2} ac 0
 X1 cinp1 cinn1 fbp1 fbn1 pfp1 pfn1 xp1 xn1 vcmi vpr vcmo st stb vdd 0 capnet
 
 * copy 2: bottom plates at their levels, a test current into xp2
@@ -41,10 +41,15 @@ echo "xdc_mv = $&xdc"
 
 * charge each group moves onto its summing node, at 10 kHz
 * Each result goes into a variable, because a vector stays in its own plot.
+* A Cin plate also sees Cpf and its own parasitic, which the bridge drives too.
 alter vcinp acmag = 1
 ac lin 1 10k 10k
 let c = abs(real(imag(vxp#branch)/(2*pi*10k)))*1e12
 set cin_p = "$&c"
+let c = abs(real(imag(vpfp#branch)/(2*pi*10k)))*1e12
+set cpf_p = "$&c"
+let c = abs(real(imag(vcinp#branch)/(2*pi*10k)))*1e12
+set cplate_p = "$&c"
 alter vcinp acmag = 0
 alter vfbp acmag = 1
 ac lin 1 10k 10k
@@ -55,6 +60,10 @@ alter vcinn acmag = 1
 ac lin 1 10k 10k
 let c = abs(real(imag(vxn#branch)/(2*pi*10k)))*1e12
 set cin_n = "$&c"
+let c = abs(real(imag(vpfn#branch)/(2*pi*10k)))*1e12
+set cpf_n = "$&c"
+let c = abs(real(imag(vcinn#branch)/(2*pi*10k)))*1e12
+set cplate_n = "$&c"
 alter vcinn acmag = 0
 alter vfbn acmag = 1
 ac lin 1 10k 10k
@@ -65,6 +74,10 @@ let cin_pf = ($cin_p + $cin_n)/2
 let cfb_pf = ($cfb_p + $cfb_n)/2
 echo "cin_pf = $&cin_pf"
 echo "cfb_pf = $&cfb_pf"
+let cpf_pf = ($cpf_p + $cpf_n)/2
+let cplate_pf = ($cplate_p + $cplate_n)/2 - cin_pf - cpf_pf
+echo "cpf_pf = $&cpf_pf"
+echo "cplate_pf = $&cplate_pf"
 
 * whole capacitance on xp2 with every plate at AC ground
 * With a 10 pA DC test current the operating point at ss_cold put both summing
