@@ -111,3 +111,11 @@ The first fault planted for the loop crossed the drains of rrl_int's common-mode
 ## Looser time steps lost runs at random
 
 To cut CI's time, every chopping deck was run with ngspice's default truncation tolerance and a 1 us tmax. The offset deck at tt without mismatch (the ripple bench's run, four runs sharing the machine) then took 124 s against 227 s, and a whole run of the configuration kept the rows' figures within their rounding (worst offset sample: ripple 0.722 against 0.712 mV, phase-end difference 1.636 against 1.644 mV in CI). A whole `signoff run signoff/towchop.toml` then lost 2 of its 38 transient runs to "timestep too small" (offset at -40 C sample 6 at 20.0 us, start-up at ff_hot at 310 us). Without KLU it lost 3 others (gain at ss_cold at 27.5 us and at ff_hot at 130 us, offset at 27 C sample 1 at 310 us), and with the trapezoidal method instead of gear 7 (five offset samples and two gain corners, most between 32 and 34 us). Each failure came either at a chopper edge or during the first 40 us, while rrl_int's fold nodes come down from about 2 V at 0.1 V/us (its sinks' gates are charged by one 0.25 uA unit) and the steps had grown to 1 us. Newton failed at one step and then at every shorter one down to 1.25e-18 s, so cutting the step never rescued a run, and the same deck with any small change (tmax, trtol, solver) ran through. These settings therefore fail a few runs in a hundred at random. All of these runs were `signoff run` and `signoff sim` on the working tree after commit 8b1e96d, extracted core, the rest schematic. The chopping decks keep gear, `trtol=1`, KLU and a 100 ns tmax, with which no CI run has failed. The start-up deck took the same settings once chop_ctrl ran in Icarus instead of as standard cells, where KLU had stalled it and a 100 ns tmax had stopped it (above).
+
+## Power-down switch in the vcmo string
+
+The vcmo string is cut at its top by a PMOS driven from pdh. A 10 um switch left vcmo 0.7 to 1.6 mV below vdd/2 when running, because its on-resistance sits in series with the upper half of the string only. It is now 20 um in two fingers (about 0.3 kohm), which leaves vcmo 0.4 to 0.8 mV low (wake block bench, `make power-down`).
+
+## Planted faults that stopped applying
+
+Two patches in tests/faults/ stopped applying once the cells around them changed: rrl_int's mirror-width fault, because the power-down pulls were first placed inside its context lines, and capnet's feedback-via fault, because capnet's drawing was rewritten for 68 units. The pulls were moved ahead of rrl_int's common-mode loop, and the capnet patch was cut again for the same fault (the Via3 of the fbp strap left out), which LVS still catches.
