@@ -203,9 +203,8 @@ Review of the next revision's plan
 
 The plan for the ripple-reduction loop, the input-impedance boost and the
 power-down was read against the landed circuit by hand calculation. F2, F3
-and F5 concern the ripple-reduction loop, which is built. F1 and F4 concern
-the boost and the power-down, which are not built yet and stand in
-signoff/pending.
+and F5 concern the ripple-reduction loop, F1 and F4 the power-down. All five
+are built.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +215,22 @@ signoff/pending.
      - Severity
      - Fix, or reason for none
      - Test or run that covers it
+   * - F1
+     - Waking from power-down could leave the summing nodes' common mode far
+       off vcmi (100 ms of power-down with vcmi at vss and the plates at
+       1.65 V: if settle only tied the plates together, xp and xn would land
+       near 0.2 V at release and take 15 to 40 ms to return, with ready high).
+     - high
+     - settle ties both Cin bottom plates to vcmo and xp, xn to vcmi, so a
+       wake sets the common-mode charge again too. In power-down both strings
+       are cut and chop_ctrl holds settle high, so plates and summing nodes
+       sit at vss. chop_ctrl lowers pd one period before chop_en rises, and
+       its 8 settling periods cover the bias start (vcmi and vcmo within 1 %
+       after 23 to 56 us, wake block bench).
+     - startup bench, which ramps the supplies in power-down and wakes on
+       en: row ``input_cm``, the summing nodes' common mode over the period
+       from one period after settle's release, within 50 mV of vcmi at
+       every corner.
    * - F2
      - The loop is slower than planned, because the ripple is a settled
        square wave and not a triangle (-40 C, 3-sigma die, 58 mV at release,
@@ -243,6 +258,17 @@ signoff/pending.
      - gain bench, row ``ripple_signal`` (ripple at the end of the +5 mV
        run) at every corner; ``make recovery``; clkgen block bench (reset
        timing).
+   * - F4
+     - Standby current cannot meet 1 uA while the ibias source keeps running
+       into a pin tied to vss (pd high, 5 uA source still on: 5 uA plus
+       0.36 uA through its 10 Mohm, at every corner).
+     - medium
+     - pd powers the chip's bias generator down too, so every bench that
+       drives pd switches its ibias source, 10 Mohm included, with it. The
+       pin is tied to vss only to define the mirror gate. The standby figure
+       counts vdd, vddd and the bias source.
+     - standby bench, row ``standby_current`` at every corner, and its
+       planted fault (the vcmo string left uncut).
    * - F5
      - The integrator's common-mode loop cannot hold its input nodes against
        leakage (105 C, 1 pA on about 5 pF: 0.2 V a second).
