@@ -1,6 +1,6 @@
 # towchop
 
-towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier with a gain of 32 for the resistive-bridge inputs of our sensor chips. It runs on IHP SG13G2 thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) from 3.0 to 3.6 V over -40 to 105 C. The input chopper turns the bridge's imbalance into a 50 kHz square wave ahead of the input capacitors, so the first stage's offset and 1/f noise are modulated out of the band by the inner chopper. The gain is the ratio of two capacitor groups built from one 250 fF unit (32 units in, 1 unit in feedback), so it needs no trim. A ripple-reduction loop senses the ripple that the first stage's offset leaves at the outputs and cancels that offset ahead of the inner chopper, so a sampler may take one sample per phase.
+towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier with a gain of 32 for the resistive-bridge inputs of our sensor chips. It runs on IHP SG13G2 thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) from 3.0 to 3.6 V over -40 to 105 C. The input chopper turns the bridge's imbalance into a 50 kHz square wave ahead of the input capacitors, so the first stage's offset and 1/f noise are modulated out of the band by the inner chopper. The gain is the ratio of two capacitor groups built from one 250 fF unit (32 units in, 1 unit in feedback), so it needs no trim. A ripple-reduction loop senses the ripple that the first stage's offset leaves at the outputs and cancels that offset ahead of the inner chopper, so a sampler may take one sample per phase. A positive-feedback capacitor from each output moves the input capacitors' bottom plates at every chopper edge, so the bridge no longer supplies their charge and keeps its gain. A power-down input takes the whole amplifier to a few nanoamperes.
 
 ```
             vdd                                                    outp, outn to 2 pF each
@@ -10,8 +10,9 @@ towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier 
               vcmi--pseudo-R, settle switch          cmfb steers part of the        |
                                     |               stage1 loads, senses outp/outn  |
                                     +--Cfb 1 Cu--[chop_fb]--------------------------+
+   outp, outn --[chop_pf]--Cpf 1 Cu--> the Cin bottom plates (input-impedance boost)
    outp, outn --Cs 4 Cu--[chop_rrl]--[rrl_int, Cint]--vi--[rrl_gm]--> currents into o1p, o1n (ahead of chop_mid)
-   clk, chop_en, settle, rrl_en (vddd level) --> clkgen --> phases for the four choppers, st/stb, rst
+   clk, chop_en, settle, rrl_en, pd (vddd level) --> clkgen --> phases for the five choppers, st/stb, rst, pdh/pdhb
    ibias --> bias --> tail and load currents, cascode gates, vcmi = vdd/3, vcmo = vdd/2, vpr
 ```
 
@@ -30,10 +31,11 @@ The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side
 | chop_en | input | vddd | 1 chops, 0 holds every chopper in phase 1; changes only while clk is low |
 | settle | input | vddd | 1 resets the capacitor charges; changes only while clk is low |
 | rrl_en | input | vddd | 1 runs the ripple-reduction loop, 0 holds its integrator in reset; may change at any time |
+| pd | input | vddd | 1 powers the amplifier down; from chop_ctrl, high while en is low |
 | inp, inn | input | near vdd/2 | bridge outputs |
 | outp, outn | output | vdd/2 plus or minus 0.25 V | to 2 pF sampling capacitors |
 
-While settle is high, chop_in and chop_fb are open, both Cin bottom plates and both Cfb bottom plates are tied to vcmo, xp and xn are tied to vcmi and outp is tied to outn. Every capacitor then holds no differential charge. Every chopping bench starts with settle high for two periods and releases it inside a phase 1.
+While settle is high, chop_in, chop_fb and chop_pf are open, the Cin, Cfb and Cpf bottom plates are tied to vcmo, xp and xn are tied to vcmi and outp is tied to outn. Every capacitor then holds no differential charge. Every chopping bench starts with settle high for two periods and releases it inside a phase 1.
 
 ## Ripple-reduction loop
 

@@ -112,6 +112,8 @@ The first fault planted for the loop crossed the drains of rrl_int's common-mode
 
 To cut CI's time, every chopping deck was run with ngspice's default truncation tolerance and a 1 us tmax. The offset deck at tt without mismatch (the ripple bench's run, four runs sharing the machine) then took 124 s against 227 s, and a whole run of the configuration kept the rows' figures within their rounding (worst offset sample: ripple 0.722 against 0.712 mV, phase-end difference 1.636 against 1.644 mV in CI). A whole `signoff run signoff/towchop.toml` then lost 2 of its 38 transient runs to "timestep too small" (offset at -40 C sample 6 at 20.0 us, start-up at ff_hot at 310 us). Without KLU it lost 3 others (gain at ss_cold at 27.5 us and at ff_hot at 130 us, offset at 27 C sample 1 at 310 us), and with the trapezoidal method instead of gear 7 (five offset samples and two gain corners, most between 32 and 34 us). Each failure came either at a chopper edge or during the first 40 us, while rrl_int's fold nodes come down from about 2 V at 0.1 V/us (its sinks' gates are charged by one 0.25 uA unit) and the steps had grown to 1 us. Newton failed at one step and then at every shorter one down to 1.25e-18 s, so cutting the step never rescued a run, and the same deck with any small change (tmax, trtol, solver) ran through. These settings therefore fail a few runs in a hundred at random. All of these runs were `signoff run` and `signoff sim` on the working tree after commit 8b1e96d, extracted core, the rest schematic. The chopping decks keep gear, `trtol=1`, KLU and a 100 ns tmax, with which no CI run has failed. The start-up deck took the same settings once chop_ctrl ran in Icarus instead of as standard cells, where KLU had stalled it and a 100 ns tmax had stopped it (above).
 
+With the boost and the power-down in, the offset deck was tried once more with `trtol=2` and everything else kept (the 24 offset runs of the offset row, `signoff sim` on the working tree after commit 9a1d61f merged with the boost, extracted core, the rest schematic). It took 102 against 119 core-minutes, with every figure within 0.015 uV of offset and 1.5 uV of ripple of the runs with `trtol=1`, but it lost sample 5 at 105 C to "timestep too small" at node ibias at 190 us, on a chopper edge. `trtol=1` stays.
+
 ## Power-down switch in the vcmo string
 
 The vcmo string is cut at its top by a PMOS driven from pdh. A 10 um switch left vcmo 0.7 to 1.6 mV below vdd/2 when running, because its on-resistance sits in series with the upper half of the string only. It is now 20 um in two fingers (about 0.3 kohm), which leaves vcmo 0.4 to 0.8 mV low (wake block bench, `make power-down`).
