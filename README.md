@@ -18,7 +18,7 @@ towchop is a chopper-stabilised, capacitively coupled instrumentation amplifier 
 
 Every block is a hand-written SPICE subcircuit in cells/ (capnet.spice is typed out by scripts/capnet.py). The top level, cells/towchop.spice, only connects them. Each cell's header gives its supply, its current and the levels of the nodes it shares.
 
-The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.33 to 1.49 Gohm (small-signal) over the corners, a time constant of 11.7 to 12.6 ms with capnet's 7.6 to 9.3 pF and the pair's 0.22 pF of gates on each summing node (the model bench of the CI run below, extracted capnet). The MIM capacitors of the netlists add up to about 54,300 um2, of which 39,200 are the Miller capacitors, and capnet's ring of dummy units adds 6,300.
+The first stage is a telescopic cascode with a PMOS input pair of 150 um2 a side, drawn as a common-centroid ABBA over BAAB. Its NMOS cascode gate comes from a diode sized so that cascode and loads keep at least 0.14 V beyond saturation at every corner with the stage's outputs at the second stage's gate level (benches/blocks/stage1_levels.sp, schematic). The common-mode loop senses the outputs with a difference-difference amplifier and steers a quarter of the first stage's NMOS loads. Its mirror is trimmed against the drawn loads, so the output common mode sits within 2.3 mV of vcmo at every corner without mismatch (Results below), and vcmo has its own rhigh string. The second stage is a pair of Miller integrators with 29.4 pF each, so the differential loop crosses over near the chopper frequency. The summing nodes are biased at vcmi through PMOS pseudo-resistors whose gate comes from a replica in the bias block, which holds them at 1.33 to 1.49 Gohm (small-signal) over the corners, a time constant of 11.7 to 12.6 ms with capnet's 7.6 to 9.3 pF and the pair's 0.22 pF of gates on each summing node (the model bench of the CI run below, extracted capnet). The MIM capacitors of the netlists add up to about 54,600 um2, of which 39,200 are the Miller capacitors, and capnet's 44 dummy units add 7,300.
 
 ## Ports
 
@@ -51,9 +51,41 @@ Each half period the loop removes the share k = 2 Gm3 Cs tanh(T/(4 tau_m)) / (be
 
 clkgen holds the integrator in reset (Cint shorted, its inputs on vcmi, vi = 0) while settle is high, while chop_en or rrl_en is low, and until the first rising clock edge after settle falls, so the output's step at settle's release is not taken for ripple. rrl_gm stays biased in every state, so the held benches keep the same operating point and carry its noise. The cells of the loop are schematics with estimated wire loads, drawn later with the rest of the amplifier.
 
+## Input-impedance boost
+
+At every chopper edge each Cin bottom plate must move by the input, and without help the bridge supplies that charge through its 2.5 kohm outputs. Averaged over a period this looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance. chop_pf, a fifth chopper on the fb phases, connects outp to pfp in phase 1 and outn to pfp in phase 2 (the opposite of chop_fb), and one capacitor unit Cpf a side runs from pfp and pfn onto the Cin bottom plates cinp and cinn. Since the output is 32 times the input and Cpf is Cin/32, the output moves each plate by the step the bridge would otherwise supply, and the bridge only moves the plate's parasitic and Cpf itself. The boost changes nothing at DC and adds no output noise at the input, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase remains the bridge's own. Cpf's top plate faces cinp, so its bottom plate's parasitic hangs on the node that chop_pf drives. chop_pf's switches are a third of chop_fb's (NMOS 1 um, PMOS 2 um), and the pads on clkgen's fb lines were trimmed by chop_pf's 3.4 and 4.5 fF of gate so those lines still match in1 and in1b. capnet now holds 68 units with the two Cpf units beside the Cfb units at the centre of the array, and settle ties pfp and pfn to vcmo like the feedback plates.
+
+The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: {LOOPGAIN}.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| loss from the bridge's open-circuit imbalance to the pins, without the boost (%) | 0.431 | 0.470 | 0.392 | gain bench, `signoff sim` on commit a9aed77 |
+| the same with the boost (%) | {LOSS} | CI |
+| largest output kick after a chopper edge at +5 mV, without the boost (mV) | 32.3 | 34.0 | 30.7 | gain bench, commit a9aed77 |
+| the same with the boost (mV) | {KICK} | CI |
+| settling after each edge to 0.1 % of the phase-end value, without the boost (us) | 6.90 | 7.06 | 6.70 | gain bench, commit a9aed77 |
+| the same with the boost (us) | {TEDGE} | CI |
+| input resistance a side, from the model's switched capacitance (Mohm) | {RIN} | CI, model |
+
+All of these runs take the extracted core and the rest of the circuit from its schematics.
+
+## Power-down
+
+pd, at vddd level, comes from chop_ctrl, which holds it high while en is low and while rst_n is asserted. clkgen shifts it to vdd as pdh and pdhb and stops the chopper clock and holds the integrator in reset whatever chop_en does. With pdh high every current source and mirror gate is pulled to its rail (vbp to vdd, ibias, vbnc, vpr, vcmfb and the mirror gates inside rrl_int and rrl_gm to vss), both rhigh strings in bias are cut at the top, and stage2 parks outp, outn and its gates at vss. chop_ctrl keeps settle high in power-down, so the Cin plates sit on vcmo and xp and xn on vcmi, both at vss with the strings cut, and no gate floats. The chip's bias generator is expected to power down with the same signal, so the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd. The pulls are small devices whose leakage when running is 3 to 5 pA each at ff_hot (23 pA for the vbp pull), the same on both halves where they touch g2p and g2n, and the vcmo string's 20 um switch leaves vcmo 0.4 to 0.8 mV below vdd/2.
+
+On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual sequence, and the 8 settling periods cover the bias start (vcmi and vcmo within 1 % after 23 to 56 us, wake block bench of `make power-down`). The start-up bench ramps the supplies in power-down and wakes on en, so its rows hold for a wake.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| standby current from vdd, vddd and the bias source, pd high (nA) | {STANDBY} | CI, standby bench |
+| settled output after pd falls (us) | {WAKE} | CI, start-up bench |
+| ready after pd falls (us) | {READYWAKE} | CI, start-up bench |
+
+In power-down both outputs sit at vss and the integrator's output is reset. The standby current is mostly leakage of clkgen, bias and chop_in at ff_hot.
+
 ## Drawn core
 
-One short script, layout/core.py, draws the core from the kit's own device generators (KLayout PCells) and places, matches and wires the copies: chop_in and chop_fb (four transmission gates each, the b half a mirror image of the a half), capnet (the 66 capacitor units as a common-centroid array of 11 rows by 6 columns with a ring of 38 dummies, the feedback units at the centre, with the pseudo-resistors and settle switches beside it), stage1 (the pair as ABBA over BAAB, the loads as a 4 by 4 common centroid of 5 um units) and cmfb. `make layout` writes build/gds/CELL.gds. No GDS is committed.
+One short script, layout/core.py, draws the core from the kit's own device generators (KLayout PCells) and places, matches and wires the copies: chop_in and chop_fb (four transmission gates each, the b half a mirror image of the a half), capnet (the 68 capacitor units as an array of 12 rows by 6 columns inside a ring of dummies, with the feedback and boost units at the centre and 4 spare dummies at the ends of the outer columns, and the pseudo-resistors and settle switches beside it), stage1 (the pair as ABBA over BAAB, the loads as a 4 by 4 common centroid of 5 um units) and cmfb. With 68 units and one net to a column the array cannot be an exact common centroid: each side's Cin centroid lies 0.16 of a row pitch (2.3 um) from its Cfb, above it on one side and below it on the other, so a linear gradient cancels in the differential gain. `make layout` writes build/gds/CELL.gds. No GDS is committed.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -77,17 +109,18 @@ towchop/model.py computes gain error, residual offset, ripple and noise from the
 
 ## chop_ctrl
 
-rtl/chop_ctrl.sv sequences the amplifier on vddd. It synchronises en and hold to clk, holds settle high for 8 clock periods after en rises and after every exit from hold, raises ready 10 periods after settle falls, once the ripple-reduction loop has taken a 4-sigma die's ripple under 1 mV, and holds chop_en low while hold is high. chop_en, settle and ready are registered on the falling edge of clk, so settle is always released at the start of a phase 1.
+rtl/chop_ctrl.sv sequences the amplifier on vddd. It synchronises en and hold to clk, holds pd high while en is low, lowers it one period before the choppers start when en rises, holds settle high for 8 clock periods after that and after every exit from hold, raises ready 10 periods after settle falls, once the ripple-reduction loop has taken a 4-sigma die's ripple under 1 mV, and holds chop_en low while hold is high. pd, chop_en, settle and ready are registered on the falling edge of clk, so settle is always released at the start of a phase 1.
 
-| state | chop_en | settle | ready |
-|---|---|---|---|
-| reset, or en low | 0 | 1 | 0 |
-| settling, 8 periods | 1 | 1 | 0 |
-| waiting, 10 periods | 1 | 0 | 0 |
-| running | 1 | 0 | 1 |
-| held (hold high) | 0 | 0 | 0 |
+| state | pd | chop_en | settle | ready |
+|---|---|---|---|---|
+| reset, or en low | 1 | 0 | 1 | 0 |
+| waking, 1 period | 0 | 0 | 1 | 0 |
+| settling, 8 periods | 0 | 1 | 1 | 0 |
+| waiting, 10 periods | 0 | 1 | 0 | 0 |
+| running | 0 | 1 | 0 | 1 |
+| held (hold high) | 0 | 0 | 0 | 0 |
 
-benches/logic/ holds a self-checking Icarus testbench around a cycle model of this sequence (hold entry and exit, en falling in every state, inputs changing at seven phases of the clock) and a reset test that counts every unknown output. towchop/logic.py runs both, and towchop/flow.py takes chop_ctrl through the kit's stock OpenROAD flow (flow/chop_ctrl/) to a routed block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The SDC constrains clk at its real 20 us period. flow/chop_ctrl/netlist.tcl maps the RTL onto the kit's standard cells with Yosys (49 cells). In the whole-circuit start-up bench that gate-level netlist runs in Icarus through ngspice's d_cosim device at every corner: benches/logic/chop_ctrl_cosim.v wraps it with one input and one output vector, `make logic-cosim` compiles it with the kit's cell models (zero-delay gates), an adc_bridge at vddd/2 reads clk, rst_n, en and hold, and a dac_bridge drives chop_en and settle from 0 to vddd with 1 ns edges through 1 kohm, as the other benches drive those ports. The same netlist typed out as the kit's transistor-level cells by scripts/verilog_spice.py (build/logic/chop_ctrl.spice, `make logic-netlist`) took 19 to 33 minutes a corner in that bench, most of CI's critical path, so it now runs outside CI as `make startup-cells` (runs/startup_cells.toml, benches/startup_cells.sp), with its figures in doc/recorded_runs.md.
+benches/logic/ holds a self-checking Icarus testbench around a cycle model of this sequence (hold entry and exit, en falling in every state, inputs changing at seven phases of the clock) and a reset test that counts every unknown output. towchop/logic.py runs both, and towchop/flow.py takes chop_ctrl through the kit's stock OpenROAD flow (flow/chop_ctrl/) to a routed block and times it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The SDC constrains clk at its real 20 us period. flow/chop_ctrl/netlist.tcl maps the RTL onto the kit's standard cells with Yosys (56 cells). In the whole-circuit start-up bench that gate-level netlist runs in Icarus through ngspice's d_cosim device at every corner: benches/logic/chop_ctrl_cosim.v wraps it with one input and one output vector, `make logic-cosim` compiles it with the kit's cell models (zero-delay gates), an adc_bridge at vddd/2 reads clk, rst_n, en and hold, and a dac_bridge drives pd, chop_en and settle from 0 to vddd with 1 ns edges through 1 kohm, as the other benches drive those ports. The same netlist typed out as the kit's transistor-level cells by scripts/verilog_spice.py (build/logic/chop_ctrl.spice, `make logic-netlist`) took 19 to 33 minutes a corner in that bench, most of CI's critical path, so it now runs outside CI as `make startup-cells` (runs/startup_cells.toml, benches/startup_cells.sp), with its figures in doc/recorded_runs.md.
 
 ## Results
 
