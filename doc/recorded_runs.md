@@ -251,6 +251,8 @@ Run: `make e1` (`python3 scripts/r2_ripple.py /tmp/towchop_rec/offset24/spec/off
 
 The sequence times agree within 10 ns with those of the Icarus runs in CI (commit 19fdb9c), so the gate-level netlist runs the same sequence on the transistors at 1.08 V and -40 C. Run: `make startup-cells` on the commit that adds this record, whose cells are those of commit 351bbbd, extracted core, no mismatch.
 
+This record predates the power-down and the boost, and was not run again on them. Since chop_ctrl gained pd, the bench ramps the supplies in power-down and runs to 520 us, and its netlist has 56 cells.
+
 ## Hold and exit through chop_ctrl at ff_hot
 
 `make r4` (scripts/r4_hold.py) takes signoff's own ff_hot deck and netlist of `make startup-cells`, in which chop_ctrl's synthesised netlist of the kit's standard cells drives chop_en and settle, parks the pseudo-resistors and adds the 10 Mohm bleed of `make r2`, so that 1 ms of hold stands for about ten bleed time constants. The bridge is at +5 mV. hold rises at 495 us, chop_ctrl stops the choppers at 560 us and starts them again with settle at 1560 us, and releases settle at 1720 us. The phase ends are compared over the start-up bench's window after each release (the ten periods that end twelve periods after it). The mismatch run is the same deck with the corner libraries' mismatch sections and seed 1.
@@ -268,7 +270,7 @@ Without mismatch the outputs at the two phase ends agree within 1.14 mV after th
 
 Parking the pseudo-resistors leaves the node between each pair (rmp, rmn) joined to capacitors only, so ngspice finds the first point of this copy by its transient fallback instead of an operating point. Every supply is at zero then, and the copies of `make r2` and `make e1` have the same node.
 
-Run: `make r4` (after the start-up bench's ff_hot run, which is now `make startup-cells`), extracted core, 4949 s of CPU for both runs. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
+Run: `make r4` (after the start-up bench's ff_hot run, which is now `make startup-cells`), extracted core, 4949 s of CPU for both runs. It predates the power-down and was not run again. With chop_ctrl's wake period the start-up deck now runs to 520 us, and `make r4` raises hold at 515 us and stops at 1.99 ms by default. The hold is 1 ms with the bleed, not the 20 ms with the real pseudo-resistors of the review's case, which no transistor run reaches.
 
 ## The model's long records
 
