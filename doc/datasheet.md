@@ -2,9 +2,11 @@
 
 towchop amplifies the differential output of a resistive bridge by 32 with at most 25 nV/rtHz of input noise and well under 100 uV of residual offset, without trim. It is a chopper-stabilised, capacitively coupled instrumentation amplifier on IHP SG13G2 thick-oxide devices, for a bridge of four 5 kohm arms fed from the same 3.0 to 3.6 V supply. The input chopper turns the bridge's imbalance into a 50 kHz square wave ahead of 8 pF input capacitors, the first stage amplifies it, and a chopper inside the amplifier demodulates it, so the first stage's offset and 1/f noise leave the band. The gain is the ratio of 32 capacitor units to one.
 
-A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it resets the capacitors after enable and after every hold, and tells the system when the output is valid.
+A positive-feedback capacitor from each output moves the input capacitors' bottom plates at every chopper edge, so the bridge does not have to, and the amplifier keeps its gain against the bridge's open-circuit imbalance within 0.02 %. A power-down input takes the whole amplifier to a few nanoamperes.
 
-Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised gate-level netlist in Icarus. "CI" means the `.ci/run` on a clean clone of commit 19fdb9c, whose figures outside the start-up bench are those of commit 351bbbd's CI at this sheet's rounding, because only that bench changed.
+A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it powers it down while disabled, resets the capacitors after enable and after every hold, and tells the system when the output is valid.
+
+Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen, chop_pf and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised gate-level netlist in Icarus. "CI" means the `.ci/run` on a clean clone of commit {COMMIT}.
 
 ## Operating conditions
 
@@ -34,6 +36,7 @@ towchop:
 | chop_en | input | vddd | from chop_ctrl: 1 chops, 0 holds every chopper in phase 1 |
 | settle | input | vddd | from chop_ctrl: 1 resets every capacitor's charge |
 | rrl_en | input | vddd | 1 runs the ripple-reduction loop (the default), 0 holds its integrator in reset |
+| pd | input | vddd | from chop_ctrl: 1 powers the amplifier down |
 | inp, inn | input | near vdd/2 | bridge outputs |
 | outp, outn | output | vdd/2 plus or minus 0.25 V | to the sampling capacitors |
 
@@ -45,7 +48,7 @@ chop_ctrl:
 | rst_n | input | asynchronous reset, active low; release it while en is low |
 | en | input | enable, asynchronous to clk |
 | hold | input | held mode (test state), asynchronous to clk |
-| chop_en, settle | output | to towchop, changed on the falling edge of clk only |
+| pd, chop_en, settle | output | to towchop, changed on the falling edge of clk only |
 | ready | output | the output is valid |
 
 ## Performance
@@ -98,7 +101,18 @@ The offset row takes eight fixed-seed mismatch samples at typical process and 3.
 
 ## Gain and input impedance
 
-The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, 31.99 on the extracted array at every corner. The amplifier's gain at its pins is 31.99 (CI, tt). The input capacitors are switched at 50 kHz, so each input presents about 1/(4 f Cin), 620 kohm a side, to the bridge. With the bridge's 2.5 kohm outputs this takes 0.4 % off the gain, and the gain against the bridge's open-circuit imbalance is 31.85 V/V at tt, 31.83 at ss_cold and 31.87 at ff_hot (CI, extracted core). Include this in the system's gain budget, or calibrate the whole channel.
+The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, {RATIO} on the extracted array. The amplifier's gain at its pins is {GAIN_TT} at tt (CI).
+
+The input capacitors are switched at 50 kHz. Without help the bridge would move each 8 pF bottom plate by the input at every chopper edge, which looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance (gain bench on commit a9aed77, before the boost). One capacitor unit Cpf from each output, through its own chopper, now moves each plate by the same step, because the output is 32 times the input and Cpf is a 32nd of Cin. The bridge then moves only Cpf and the plate's parasitic, about 0.4 pF a side.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| loss from the bridge's open-circuit imbalance to the pins (%) | {LOSS} | transistors: extracted core, rest schematic (CI) |
+| gain against the bridge's open-circuit imbalance (V/V) | {GBRIDGE} | the same |
+| input resistance a side (Mohm) | {RIN} | model, from the extracted capacitances (CI) |
+| boost loop gain at an edge, Cpf G / (Cin + Cplate + Cpf) | {LOOPGAIN} | model (CI) |
+
+The boost loop is positive, so its gain must stay below one, and a row holds it there at every corner. It changes nothing at DC and adds no noise, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase is the bridge's own. A bridge of higher resistance loses gain in proportion to its resistance over the input resistance above.
 
 ## Output
 
@@ -146,19 +160,33 @@ The input noise includes the bridge's own 9.1 nV/rtHz at 27 C. The transistor es
 
 ## Start-up and chop_ctrl
 
-chop_ctrl passes en and hold through two-register synchronisers. After en rises it holds settle high for 8 clock periods with chopping running, then releases settle on a falling edge of clk, which is the start of a phase 1, and raises ready 10 periods later, when the ripple-reduction loop has brought a 4-sigma die's ripple under 1 mV (model). While settle is high, chop_in and chop_fb are open, every capacitor's bottom plate and both summing nodes are held at their references, and outp is tied to outn, so every capacitor starts with no differential charge.
+chop_ctrl passes en and hold through two-register synchronisers. While en is low it holds pd high and the amplifier powered down. After en rises it lowers pd, waits one clock period with the choppers stopped, holds settle high for 8 clock periods with chopping running, then releases settle on a falling edge of clk, which is the start of a phase 1, and raises ready 10 periods later, when the ripple-reduction loop has brought a 4-sigma die's ripple under 1 mV (model). While settle is high, chop_in, chop_fb and chop_pf are open, every capacitor's bottom plate and both summing nodes are held at their references, and outp is tied to outn, so every capacitor starts with no differential charge, whatever the power-down left.
 
-| state | en | hold | chop_en | settle | ready |
-|---|---|---|---|---|---|
-| reset or disabled | 0 | x | 0 | 1 | 0 |
-| settling, 8 periods | 1 | 0 | 1 | 1 | 0 |
-| waiting, 10 periods | 1 | 0 | 1 | 0 | 0 |
-| running | 1 | 0 | 1 | 0 | 1 |
-| held | 1 | 1 | 0 | 0 | 0 |
+| state | en | hold | pd | chop_en | settle | ready |
+|---|---|---|---|---|---|---|
+| reset or disabled | 0 | x | 1 | 0 | 1 | 0 |
+| waking, 1 period | 1 | 0 | 0 | 0 | 1 | 0 |
+| settling, 8 periods | 1 | 0 | 0 | 1 | 1 | 0 |
+| waiting, 10 periods | 1 | 0 | 0 | 1 | 0 | 0 |
+| running | 1 | 0 | 0 | 1 | 0 | 1 |
+| held | 1 | 1 | 0 | 0 | 0 | 0 |
 
-In the start-up bench (CI, every corner) rst_n is released at 12 us and en rises at 15 us, 5 us after the supplies have ramped. settle falls at 240 us and ready rises at 440 us (CI). chop_en, which that bench does not record, rises at 80 us, the falling edge after the synchronised en reaches the sequence. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 280 us after the supply ramp starts, at every corner. The start-up time is therefore set by the sequence, about 11 periods from en to settle's release, and ready follows 10 periods later for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised gate-level netlist in Icarus, whose outputs drive chop_en and settle through 1 kohm with 1 ns edges. The same netlist as the kit's transistor-level standard cells on vddd, with nothing between it and the amplifier, gives the same times at every corner (`make startup-cells`, doc/recorded_runs.md), and phase ends 0.626, 0.538 and 0.722 mV apart at tt, ss_cold and ff_hot.
+The start-up bench (CI, every corner) ramps the supplies over 10 us with en low, so the amplifier comes up powered down. rst_n is released at 12 us and en rises at 15 us. pd falls at 80 us, chop_en rises at 100 us, settle falls at 260 us and ready rises at {READY} us. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, {TSTART} us after the supply ramp starts and {TWAKE} us after pd falls. The start-up time is therefore set by the sequence, and ready follows 10 periods after settle's release for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised gate-level netlist in Icarus, whose outputs drive pd, chop_en and settle through 1 kohm with 1 ns edges. Before the power-down, the same netlist as the kit's transistor-level standard cells gave the same times as Icarus at every corner (`make startup-cells`, doc/recorded_runs.md); that record was not run again with pd.
 
-rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs within four periods.
+rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs, pd high, within four periods.
+
+## Power-down
+
+With pd high, clkgen stops the chopper clock and holds the integrator in reset, every current source and mirror gate is pulled to its rail, both rhigh strings in the bias block are cut, and both outputs are parked at vss. No gate floats. The chip's bias generator must power down with the same signal: the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd, and the ibias pin is then tied to vss inside towchop.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| standby current from vdd, vddd and the bias source, pd high (nA) | {STANDBY} | transistors: extracted core, rest schematic (CI, standby bench) |
+| output while powered down | vss | vss | vss | the same |
+| settled output after pd falls (us) | {TWAKE3} | transistors, chop_ctrl's gates in Icarus (CI, start-up bench) |
+| ready after pd falls (us) | {READYWAKE} | the same |
+
+The clock may keep running in power-down. The bias levels are back within 1 % of their running values 23 to 56 us after pd falls (wake block bench, `make power-down`, schematic), well inside the 160 us of settle.
 
 ## Held mode
 
@@ -176,11 +204,12 @@ The process specification rates the hv gates at 3.3 V, and towchop runs up to 3.
 
 ![Drawn core](core_layout.png)
 
-The core is drawn by one script (layout/core.py) from the kit's device generators and is clean in the kit's DRC and LVS (CI). The project's own rule check finds no LU.b or wide-metal spacing error either (scripts/rules.py), which it runs because signoff's DRC passed one wide-metal spacing error that it found earlier. capnet is a common-centroid array of 66 units with a ring of 38 dummies, and stage1's input pair is drawn as ABBA over BAAB.
+The core is drawn by one script (layout/core.py) from the kit's device generators and is clean in the kit's DRC and LVS (CI). The project's own rule check finds no LU.b or wide-metal spacing error either (scripts/rules.py), which it runs because signoff's DRC passed one wide-metal spacing error that it found earlier. capnet is an array of 68 units (32 input, one feedback and one boost unit a side) with 44 dummies, and stage1's input pair is drawn as ABBA over BAAB.
 
 ## Not characterised
 
-- bias, stage2, chop_mid, clkgen, chop_rrl, rrl_int and rrl_gm are not drawn. Their figures come from schematics with estimated wire loads.
+- bias, stage2, chop_mid, clkgen, chop_pf, chop_rrl, rrl_int and rrl_gm are not drawn. Their figures come from schematics with estimated wire loads.
+- The boost was simulated with the bridge of four 5 kohm arms only. The standby current and the wake were simulated without mismatch.
 - The ripple-reduction loop's residual ripple was simulated over the 24 offset samples at typical process only. Its recovery after a step was run without mismatch, and the integrator's leakage record (`make f5`) on the block alone at 105 C.
 - With the loop running only DC inputs and one step of the input were simulated, no sine or ramp.
 - The noise is an estimate from .noise with the choppers held. No transient noise run was made.
