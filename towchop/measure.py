@@ -349,51 +349,40 @@ def recovery_time(times, values, threshold, start):
     return float(times[np.flatnonzero(outside)[-1] + 1] - start)
 
 
+def half_periods(t, y, t_edges, guard):
+    """(start, times, values, settled value) of each half period between consecutive edges.
+
+    Each half period runs from one edge of t_edges (rising and falling
+    together, in time order) to `guard` before the next, and its settled value
+    is y there. Raises ValueError for fewer than two edges or a guard not
+    shorter than every half period.
+    """
+    t, y = _trace(t, y)
+    edges = np.sort(_edges(t_edges, t))
+    if len(edges) < 2:
+        raise ValueError("need at least two clock edges")
+    if guard <= 0 or guard >= np.min(np.diff(edges)):
+        raise ValueError(f"guard {guard!r} must be positive and shorter than every half period")
+    for start, stop in zip(edges[:-1], edges[1:]):
+        end = stop - guard
+        times, values = _segment(t, y, start, end)
+        yield start, times, values, float(np.interp(end, t, y))
+
+
 def edge_settling(t, y, t_edges, rel_tolerance, guard):
     """Longest time after a clock edge before y stays within rel_tolerance of its phase-end value.
 
-    Each half period runs from one edge of t_edges (rising and falling
-    together, in time order) to the next. Its settled value is y at `guard`
-    before the next edge, and the band is rel_tolerance of that value's
-    magnitude. Raises ValueError for fewer than two edges, a zero settled
-    value or a guard not shorter than every half period.
+    The half periods and their settled values are those of half_periods, and
+    the band is rel_tolerance of the settled value's magnitude. A zero settled
+    value raises ValueError.
     """
-    t, y = _trace(t, y)
-    edges = np.sort(_edges(t_edges, t))
-    if len(edges) < 2:
-        raise ValueError("need at least two clock edges")
-    if guard <= 0 or guard >= np.min(np.diff(edges)):
-        raise ValueError(f"guard {guard!r} must be positive and shorter than every half period")
-    longest = 0.0
-    for start, stop in zip(edges[:-1], edges[1:]):
-        end = stop - guard
-        final = float(np.interp(end, t, y))
-        times, values = _segment(t, y, start, end)
-        longest = max(longest, settling_time(times, values, final, rel_tolerance * abs(final), start))
-    return longest
-
+    return max(settling_time(times, values, final, rel_tolerance * abs(final), start)
+               for start, times, values, final in half_periods(t, y, t_edges, guard))
 
 
 def edge_kick(t, y, t_edges, guard):
-    """Largest |y - phase-end value| after any clock edge, over the half periods that t_edges bound.
-
-    Each half period's settled value is y at `guard` before the next edge, as
-    in edge_settling. Raises ValueError for fewer than two edges or a guard
-    not shorter than every half period.
-    """
-    t, y = _trace(t, y)
-    edges = np.sort(_edges(t_edges, t))
-    if len(edges) < 2:
-        raise ValueError("need at least two clock edges")
-    if guard <= 0 or guard >= np.min(np.diff(edges)):
-        raise ValueError(f"guard {guard!r} must be positive and shorter than every half period")
-    largest = 0.0
-    for start, stop in zip(edges[:-1], edges[1:]):
-        end = stop - guard
-        final = float(np.interp(end, t, y))
-        _, values = _segment(t, y, start, end)
-        largest = max(largest, float(np.max(np.abs(values - final))))
-    return largest
+    """Largest |y - phase-end value| after any clock edge, over the half periods of half_periods."""
+    return max(float(np.max(np.abs(values - final))) for _, _, values, final in half_periods(t, y, t_edges, guard))
 
 
 # noise
