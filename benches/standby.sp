@@ -35,7 +35,7 @@ Xdut vdd 0 vddd ibias clk chop_en settle rrl_en pd inp inn outp outn towchop
 CLp outp 0 2p
 CLn outn 0 2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save i(vdd) i(vddd) i(vib) v(outp) v(outn) v(xdut.pdh) v(xdut.pdhb) v(xdut.vbp) v(ibias)

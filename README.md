@@ -55,19 +55,20 @@ clkgen holds the integrator in reset (Cint shorted, its inputs on vcmi, vi = 0) 
 
 At every chopper edge each Cin bottom plate must move by the input, and without help the bridge supplies that charge through its 2.5 kohm outputs. Averaged over a period this looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance. chop_pf, a fifth chopper on the fb phases, connects outp to pfp in phase 1 and outn to pfp in phase 2 (the opposite of chop_fb), and one capacitor unit Cpf a side runs from pfp and pfn onto the Cin bottom plates cinp and cinn. Since the output is 32 times the input and Cpf is Cin/32, the output moves each plate by the step the bridge would otherwise supply, and the bridge only moves the plate's parasitic and Cpf itself. The boost changes nothing at DC and adds no output noise at the input, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase remains the bridge's own. Cpf's top plate faces cinp, so its bottom plate's parasitic hangs on the node that chop_pf drives. chop_pf's switches are a third of chop_fb's (NMOS 1 um, PMOS 2 um), and the pads on clkgen's fb lines were trimmed by chop_pf's 3.4 and 4.5 fF of gate so those lines still match in1 and in1b. capnet now holds 68 units with the two Cpf units beside the Cfb units at the centre of the array, and settle ties pfp and pfn to vcmo like the feedback plates.
 
-The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: {LOOPGAIN}.
+The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: 0.973 at tt, 0.972 at ss_cold and 0.973 at ff_hot (model bench of the CI run below).
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | loss from the bridge's open-circuit imbalance to the pins, without the boost (%) | 0.431 | 0.470 | 0.392 | gain bench, `signoff sim` on commit a9aed77 |
-| the same with the boost (%) | {LOSS} | CI |
+| the same with the boost (%) | 0.017 | 0.019 | 0.015 | CI |
 | largest output kick after a chopper edge at +5 mV, without the boost (mV) | 32.3 | 34.0 | 30.7 | gain bench, commit a9aed77 |
-| the same with the boost (mV) | {KICK} | CI |
+| the same with the boost (mV) | 57.0 | 58.5 | 54.6 | CI |
 | settling after each edge to 0.1 % of the phase-end value, without the boost (us) | 6.90 | 7.06 | 6.70 | gain bench, commit a9aed77 |
-| the same with the boost (us) | {TEDGE} | CI |
-| input resistance a side, from the model's switched capacitance (Mohm) | {RIN} | CI, model |
+| the same with the boost (us) | 0.92 | 1.36 | 2.12 | CI |
+| input resistance a side, from the loss with the boost (Mohm) | 14.6 | 12.9 | 16.3 | CI |
+| the same from the model's switched capacitance (Mohm) | 21.5 | 19.3 | 24.2 | CI, model |
 
-All of these runs take the extracted core and the rest of the circuit from its schematics.
+All of these runs take the extracted core and the rest of the circuit from its schematics. The kick is a spike about 120 ns after the clock edge, inside the chopper edges' non-overlap, and the boost makes it larger. Without the boost it was followed by a tail from the charge that the bridge had yet to deliver, still above 1 mV 2.5 us after the edge. With the boost that tail is gone: at tt the output is within 1 mV of its phase-end value 0.22 us after the edge. A sampler therefore has nearly the whole half period. The model puts the loss at 0.010 to 0.013 %, about two thirds of what the gain bench finds.
 
 ## Power-down
 
@@ -77,9 +78,9 @@ On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual 
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| standby current from vdd, vddd and the bias source, pd high (nA) | {STANDBY} | CI, standby bench |
-| settled output after pd falls (us) | {WAKE} | CI, start-up bench |
-| ready after pd falls (us) | {READYWAKE} | CI, start-up bench |
+| standby current from vdd, vddd and the bias source, pd high (nA) | 0.52 | {SS_STANDBY} | 8.9 | CI, standby bench |
+| settled output after pd falls (us) | 220.0 | 220.0 | 220.0 | CI, start-up bench |
+| ready after pd falls (us) | 380.0 | 380.0 | 380.0 | CI, start-up bench |
 
 In power-down both outputs sit at vss and the integrator's output is reset. The standby current is mostly leakage of clkgen, bias and chop_in at ff_hot.
 

@@ -121,3 +121,7 @@ The vcmo string is cut at its top by a PMOS driven from pdh. A 10 um switch left
 ## Planted faults that stopped applying
 
 Two patches in tests/faults/ stopped applying once the cells around them changed: rrl_int's mirror-width fault, because the power-down pulls were first placed inside its context lines, and capnet's feedback-via fault, because capnet's drawing was rewritten for 68 units. The pulls were moved ahead of rrl_int's common-mode loop, and the capnet patch was cut again for the same fault (the Via3 of the fbp strap left out), which LVS still catches.
+
+## Standby bench stopped on the supply ramp
+
+In the first whole CI run with the boost and the power-down (clean clone of commit c639f7a), the standby bench stopped at ss_cold 1.7 us into the supply ramp with "timestep too small" at node ibias, which in power-down is held only by its pull and the reference diode. The bench's own runs on the power-down branch had passed, and the deck failed the same way with the bias source taken out, so the source was not the cause. The deck had ngspice's default truncation tolerance. With `trtol=1`, as every chopping deck has, it runs at all three corners (0.52, 0.39 and 8.9 nA), and with the vcmo string left uncut it reads 2.2 to 5.8 uA. With KLU as well it ran too but read 3.2 nA at ss_cold, a leakage figure at the level of the solver's current tolerance, so the deck keeps ngspice's default solver.
