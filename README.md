@@ -129,55 +129,61 @@ Every figure below comes from the `.ci/run` on a clean clone of commit 19fdb9c (
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain | 31.04 to 32.96 V/V | 31.986 | 31.979 | 31.995 |
+| gain | 31.04 to 32.96 V/V | 32.030 | 32.027 | 32.039 |
 | noise at 50 kHz, choppers held (estimate from .noise) | at most 25 nV/rtHz | 17.70 | 14.98 | 20.98 |
-| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.63 / 0.73 / 0.76 | | |
-| pm_dm, differential loop held | at least 55 deg | 89.3 | 90.0 | 88.6 |
-| pm_cm, common-mode loop held | at least 45 deg | 86.1 | 87.6 | 84.5 |
+| offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.78 / 0.91 / 1.08 | | |
+| pm_dm, differential loop held | at least 55 deg | 88.8 | 89.5 | 88.2 |
+| pm_cm, common-mode loop held | at least 45 deg | 86.0 | 87.4 | 84.4 |
 | supply_current | at most 140 uA | 121.1 | | |
 | model_noise, model against the transistor estimate | at most 1.5 dB | 0.42 | 0.40 | 0.44 |
 | noise_lf, 0.1 to 10 Hz from the model (stretch) | at most 0.15 uVrms | 0.053 | | |
-| ripple without mismatch (stretch) | at most 30 mV | 0.020 | | |
-| fullscale, +10 and -10 mV | at most 3 % | 0.032 | | |
-| output_cm | at most 100 mV | 0.50 | 1.07 | 2.23 |
-| startup, with chop_ctrl's gate-level netlist in Icarus | at most 500 us | 279.9 | 279.9 | 279.9 |
+| ripple without mismatch (stretch) | at most 30 mV | 0.015 | | |
+| fullscale, +10 and -10 mV | at most 3 % | 0.100 | | |
+| output_cm | at most 100 mV | 0.97 | 0.75 | 3.00 |
+| startup, from the supply ramp in power-down, with chop_ctrl's gate-level netlist in Icarus | at most 500 us | 299.9 | 299.9 | 299.9 |
 | logic_bench, testbench failures | 0 | 0 | | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 | flow_violations | 0 | 0 | | |
-| flow_setup_slack, worst of slow and fast | at least 0 ns | 4.16 | | |
-| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.119 | | |
-| settle_phase, phase-end outputs over the last ten periods, from the third after release (own row) | at most 1.6 mV | 0.499 | 0.385 | 0.691 |
-| input_cm, summing nodes against vcmi over the same periods (own row) | at most 50 mV | 0.01 | 0.55 | 0.39 |
-| held_output, held differential output (own row) | at most 10 mV | 0.062 | 0.394 | 0.663 |
-| ripple_mismatch, 50 kHz ripple of each of the 24 offset runs from ready (own row) | at most 2 mV | 0.711 (worst, tt temp=-40 sample 1) | | |
-| phase_end_mismatch, phase-end difference of the same runs (own row) | at most 2 mV | 1.644 (worst, tt temp=-40 sample 1) | | |
-| ripple_signal, ripple at the end of the +5 mV gain run (own row) | at most 2 mV | 0.0046 | 0.0016 | 0.0129 |
-| gain_rrl_off, gain with rrl_en low (own row) | 31.04 to 32.96 V/V | 31.961 | | |
-| rrl_int_pm_dm, integrator's differential loop (own row) | at least 60 deg | 78.9 | 77.6 | 79.9 |
-| rrl_int_pm_cm, integrator's common-mode loop (own row) | at least 60 deg | 73.3 | 74.1 | 71.9 |
+| flow_setup_slack, worst of slow and fast | at least 0 ns | 4.03 | | |
+| flow_hold_slack, worst of slow and fast | at least 0 ns | 0.107 | | |
+| settle_phase, phase-end outputs over the last ten periods, from the third after release (own row) | at most 1.6 mV | 0.614 | 0.532 | 0.703 |
+| input_cm, summing nodes against vcmi over the period from one period after release, waking from power-down (own row) | at most 50 mV | 0.54 | 0.53 | 0.39 |
+| held_output, held differential output (own row) | at most 10 mV | 0.0004 | 0.385 | 0.191 |
+| ripple_mismatch, 50 kHz ripple of each of the 24 offset runs from ready (own row) | at most 2 mV | 0.602 (worst, tt temp=-40 sample 4) | | |
+| phase_end_mismatch, phase-end difference of the same runs (own row) | at most 2 mV | 1.296 (worst, tt temp=-40 sample 7) | | |
+| ripple_signal, ripple at the end of the +5 mV gain run (own row) | at most 2 mV | 0.0009 | 0.0079 | 0.0047 |
+| gain_rrl_off, gain with rrl_en low (own row) | 31.04 to 32.96 V/V | 32.022 | | |
+| rrl_int_pm_dm, integrator's differential loop (own row) | at least 60 deg | 78.9 | 77.5 | 79.9 |
+| rrl_int_pm_cm, integrator's common-mode loop (own row) | at least 60 deg | 73.2 | 74.0 | 71.9 |
 | rrl_share, loop's share k per half period, model (own row) | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 |
-| rrl_ready_ripple, 4-sigma die at ready, model (own row) | at most 1 mV | 0.21 | 0.47 | 0.09 |
+| rrl_ready_ripple, 4-sigma die at ready, model (own row) | at most 1 mV | 0.21 | 0.47 | 0.08 |
+| bridge_loss, loss from the bridge's open-circuit imbalance to the pins (own row) | at most 0.1 % | 0.017 | 0.019 | 0.015 |
+| boost_loop_gain, Cpf G / (Cin + Cplate + Cpf), model (own row) | at most 1 | 0.973 | 0.972 | 0.973 |
+| standby_current, pd high, vdd, vddd and the bias source (own row) | at most 1 uA | 0.00052 | 0.00039 | 0.0089 |
 
 The same run prints figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain against the bridge's open-circuit imbalance (V/V) | 31.848 | 31.829 | 31.870 |
-| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 6.90 | 7.06 | 6.70 |
-| differential loop crossover, choppers held (kHz) | 47.2 | 49.8 | 44.5 |
-| common-mode loop crossover (kHz) | 107 | 109 | 104 |
+| gain against the bridge's open-circuit imbalance (V/V) | 32.025 | 32.021 | 32.034 |
+| settling after each chopper edge to 0.1 % of the phase-end value, without mismatch (us) | 0.92 | 1.36 | 2.12 |
+| largest output kick after an edge at +5 mV (mV) | 57.0 | 58.5 | 54.6 |
+| differential loop crossover, choppers held (kHz) | 47.1 | 49.7 | 44.4 |
+| common-mode loop crossover (kHz) | 106 | 109 | 104 |
 | integrator's differential and common-mode crossovers (kHz) | 1059 and 124 | 1246 and 129 | 887 and 118 |
-| chop_ctrl's ready after the supply ramp (us) | 439.9 | 439.9 | 439.9 |
+| chop_ctrl's ready after the supply ramp (us) | 459.9 | 459.9 | 459.9 |
+| settled output after pd falls (us) | 220.0 | 220.0 | 220.0 |
 | model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
 | model: differential loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
-| model: gain against the bridge (V/V) | 31.859 | 31.847 | 31.870 |
+| model: gain against the bridge (V/V) | 32.012 | 32.010 | 32.014 |
+| model: boost's loss to the bridge (%) | 0.0117 | 0.0130 | 0.0103 |
 | model: loop time constant (us) | 32.9 | 38.1 | 28.4 |
 | model: periods from release until a 4-sigma die is under 1 mV | 8 | 9 | 7 |
 | model: ripple left by the integrator's offset at 3 sigma, and by chop_rrl's injection (mV) | 0.81 and 0.023 | 0.78 and 0.020 | 0.83 and 0.026 |
 
-The gain against the bridge is 0.4 to 0.5 % below the gain at the pins, because the switched input capacitors load the bridge's 2.5 kohm outputs. With the loop on the gain is about 0.08 % higher than with rrl_en low, because the loop also takes out the part of each edge's settling that is still left at the end of a half period. The start-up time is set by chop_ctrl's sequence: en is synchronised, settle is held for 8 periods and released about 11 periods after en, and ready rises 10 periods later. settle_phase and input_cm are read, as before the loop, over the last ten periods of the 500 us start-up bench, from the third period after settle's release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus. With the same netlist as the kit's standard cells (`make startup-cells`) the sequence times are the same and the phase ends lie 0.626, 0.538 and 0.722 mV apart. Every other figure is the same as in the CI run of commit 351bbbd at this table's rounding, because no other bench changed. The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, which ended at 480 us). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
+The gain against the bridge is within 0.02 % of the gain at the pins, where it was 0.4 to 0.5 % below it before the boost. The gain at the pins itself rose by about 0.14 %, of which about 0.09 % is capnet's new ratio (the Cpf units beside the xp plates) and the rest the boost, which also takes out what was left of each edge's settling at the end of a half period. With the loop on the gain is within 0.03 % of that with rrl_en low. The start-up time is set by chop_ctrl's sequence: the bench ramps the supplies in power-down with en low, en rises at 15 us and is synchronised, pd falls at 80 us, the choppers start one period later, settle is held for 8 periods and released at 260 us, and ready rises 10 periods later. settle_phase is read over the last ten periods of the 520 us start-up bench, from the third period after settle's release, and input_cm over the period from one period after the release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus; `make startup-cells`, with the same netlist as the kit's standard cells, was last run before the power-down (doc/recorded_runs.md). The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, before the boost and the power-down). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Five planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, and rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner (49 to 52 deg). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 25.7 minutes on 8 cores and 142.5 core-minutes, of which towchop's configuration took 1398 s of wall time and 139 core-minutes. A second clean-clone run, of commit cfaff77 (a deck comment and a docstring later), gave the same figures to the last digit in 25.7 minutes and 149.9 core-minutes, so the machine moves the CPU time by about 5 %. Its transient runs took 75.8 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 3.2 minutes each), 28.3 for the four gain runs, 10.6 for the three start-up runs, 7.1 for the full-scale run and 6.1 for the ripple and supply runs. The start-up bench used to run chop_ctrl's standard cells as transistors for 19 to 33 minutes a corner, which set CI's critical path. It now runs their gate-level netlist in Icarus in under 4 minutes a corner. CI's aim of about 100 core-minutes is still missed, and stands in signoff/pending. Looser time steps would take an offset run from about 3.8 to 2.1 minutes, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, and the trapezoidal method) lost a few runs in a hundred to "timestep too small" (doc/failures.md).
+Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current ({FAULT_STANDBY}), and chop_pf wired in chop_fb's output order, which turns the boost into a negative loop, fails bridge_loss ({FAULT_BOOST}). capnet without one feedback via fails capnet's LVS. {CI_TIME}
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 
