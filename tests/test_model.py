@@ -111,6 +111,8 @@ def test_boost_leaves_the_plate_and_cpf_to_the_bridge():
     assert model.switched_capacitance(8e-12, 0.1e-12, 0.25e-12, 32) == pytest.approx(0.35e-12)
     # without Cpf the plate adds to Cin
     assert model.switched_capacitance(8e-12, 0.1e-12, 0, 32) == pytest.approx(8.1e-12)
+    # the wrong output on Cpf: the bridge also supplies G + 1 units
+    assert model.switched_capacitance(8e-12, 0.1e-12, -0.25e-12, 32) == pytest.approx(16.35e-12)
 
 
 def test_bridge_loss_known_answers():
@@ -131,6 +133,8 @@ def test_boost_loop_gain_known_answers():
     assert model.boost_loop_gain(0.25e-12, 32, 8e-12, 0.25e-12) == pytest.approx(32 / 34)
     # two units: the loop gains more than it loses
     assert model.boost_loop_gain(0.5e-12, 32, 8e-12, 0.1e-12) == pytest.approx(16 / 8.6)
+    # the wrong output on Cpf turns the loop negative
+    assert model.boost_loop_gain(-0.25e-12, 32, 8e-12, 0) == pytest.approx(-32 / 33)
 
 
 # noise terms

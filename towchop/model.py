@@ -58,7 +58,7 @@ class Parameters:
                 continue
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ValueError(f"parameter {field.name} is not a finite number: {value!r}")
-            if field.name not in ("temp_c", "vos1") and value <= 0:
+            if field.name not in ("temp_c", "vos1", "cpf") and value <= 0:
                 raise ValueError(f"parameter {field.name} must be positive, got {value!r}")
         if self.cnode <= self.cin + self.cfb:
             raise ValueError("capnet's node capacitance must exceed Cin plus Cfb")
@@ -103,12 +103,13 @@ def bridge_gain(gain, r_source, cin, f_chop):
 
 
 def switched_capacitance(cin, cplate, cpf, gain):
-    """C_sw = Cin + Cplate + Cpf (1 - G), the charge per volt that the bridge moves at an edge.
+    """C_sw = Cin + Cplate + |Cpf| - G Cpf, the charge per volt that the bridge moves at an edge.
 
     Cpf's far side follows the output, G times the plate's step, so with G Cpf near
-    Cin the bridge only supplies Cplate + Cpf.
+    Cin the bridge only supplies Cplate + Cpf. A negative Cpf (the wrong output on
+    the plate) adds G |Cpf| instead.
     """
-    return cin + cplate + cpf * (1 - gain)
+    return cin + cplate + abs(cpf) - gain * cpf
 
 
 def bridge_loss(r_source, c_switched, f_chop):
@@ -120,8 +121,11 @@ def bridge_loss(r_source, c_switched, f_chop):
 
 
 def boost_loop_gain(cpf, gain, cin, cplate):
-    """Cpf G / (Cin + Cplate + Cpf): the plate's own step, returned through the output and Cpf"""
-    return cpf * gain / (cin + cplate + cpf)
+    """Cpf G / (Cin + Cplate + |Cpf|): the plate's own step, returned through the output and Cpf
+
+    Cpf carries its sign: negative when chop_pf puts the wrong output on the plate.
+    """
+    return cpf * gain / (cin + cplate + abs(cpf))
 
 
 # residual offset

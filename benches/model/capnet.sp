@@ -1,5 +1,5 @@
 towchop model: capnet's capacitors, summing-node parasitic and pseudo-resistance
-*cells: capnet bias
+*cells: capnet bias chop_pf
 
 Vdd vdd 0 {vdd}
 Ib vdd ibias 5u
@@ -28,6 +28,18 @@ Vpfp2 pfp2 0 {vdd/2}
 Vpfn2 pfn2 0 {vdd/2}
 Ixp 0 xp2 dc 0 ac 0
 X2 cinp2 cinn2 fbp2 fbn2 pfp2 pfn2 xp2 xn2 vcmi vpr vcmo st stb vdd 0 capnet
+
+* copy 3: chop_pf in phase 1 in front of the Cpf plates, outp's side driven
+Va3 a3 0 dc {vdd/2} ac 0
+Vb3 b3 0 {vdd/2}
+Xpf3 a3 b3 pfp3 pfn3 vdd 0 0 vdd vdd 0 chop_pf
+Vxp3 xp3 0 {vdd/3}
+Vxn3 xn3 0 {vdd/3}
+Vcinp3 cinp3 0 {vdd/2}
+Vcinn3 cinn3 0 {vdd/2}
+Vfbp3 fbp3 0 {vdd/2}
+Vfbn3 fbn3 0 {vdd/2}
+X3 cinp3 cinn3 fbp3 fbn3 pfp3 pfn3 xp3 xn3 vcmi vpr vcmo st stb vdd 0 capnet
 
 * Only the pseudo-resistors hold xp2 and xn2, so the operating point can
 * land a few hundred mV off vcmi; the nodesets start it near vcmi.
@@ -74,10 +86,17 @@ let cin_pf = ($cin_p + $cin_n)/2
 let cfb_pf = ($cfb_p + $cfb_n)/2
 echo "cin_pf = $&cin_pf"
 echo "cfb_pf = $&cfb_pf"
-let cpf_pf = ($cpf_p + $cpf_n)/2
-let cplate_pf = ($cplate_p + $cplate_n)/2 - cin_pf - cpf_pf
-echo "cpf_pf = $&cpf_pf"
+let cpf_mag = ($cpf_p + $cpf_n)/2
+let cplate_pf = ($cplate_p + $cplate_n)/2 - cin_pf - cpf_mag
 echo "cplate_pf = $&cplate_pf"
+
+* Cpf with its sign: charge onto cinp less charge onto cinn for a volt on
+* outp's side of chop_pf in phase 1, positive when outp faces cinp
+alter va3 acmag = 1
+ac lin 1 10k 10k
+let cpf_pf = real(imag(vcinp3#branch - vcinn3#branch)/(2*pi*10k))*1e12
+alter va3 acmag = 0
+echo "cpf_pf = $&cpf_pf"
 
 * whole capacitance on xp2 with every plate at AC ground
 * With a 10 pA DC test current the operating point at ss_cold put both summing

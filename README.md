@@ -90,17 +90,17 @@ One short script, layout/core.py, draws the core from the kit's own device gener
 
 ![Drawn core](doc/core_layout.png)
 
-Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit dca43ef (extracted layout).
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit {COMMIT} (extracted layout). cmfb grew by its power-down pull and capnet by the boost units; the ratio moved from 31.987 to 32.017 because the Cpf top plates sit beside the xp plates (cinp to xp rose from 42.0 to 44.5 fF).
 
 | cell | area (um2) | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | chop_in | 612 | on-resistance of the worst path, terminals at 1.5 V, wire resistance extracted too | at most 400 ohm | 187 | 262 | 173 |
 | chop_fb | 228 | on-resistance of the worst path over the output range, wire resistance extracted too | at most 3000 ohm | 1517 | 2169 | 1315 |
-| capnet | 32,705 | Cin over Cfb, worse side | 31.68 to 32.32 | 31.987 | 31.989 | 31.986 |
-| stage1 | 6,698 | DC gain with the outputs at stage2's level | at least 10,000 | 27,093 | 33,912 | 16,722 |
-| cmfb | 1,008 | common-mode transconductance into a steered load, worse of balanced and full swing | at least 10 uS | 16.9 | 18.2 | 15.2 |
+| capnet | 35,587 | Cin over Cfb, worse side | 31.68 to 32.32 | 32.017 | 32.016 | 32.019 |
+| stage1 | 6,698 | DC gain with the outputs at stage2's level | at least 10,000 | 27,081 | 33,903 | 16,708 |
+| cmfb | 1,102 | common-mode transconductance into a steered load, worse of balanced and full swing | at least 10 uS | 16.9 | 18.2 | 15.2 |
 
-chop_in's configuration also runs slow devices at 3.0 V and 105 C, where its switches are weakest: 367 ohm. In signoff/towchop.toml these five cells are simulated from their extraction (capacitance only) in every bench. The rest (bias, stage2, chop_mid, clkgen and the ripple-reduction loop's three cells) is still schematic, with estimated wire loads on the clock, feedback and loop lines.
+chop_in's configuration also runs slow devices at 3.0 V and 105 C, where its switches are weakest: 367 ohm. In signoff/towchop.toml these five cells are simulated from their extraction (capacitance only) in every bench. The rest (bias, stage2, chop_mid, clkgen, chop_pf and the ripple-reduction loop's three cells) is still schematic, with estimated wire loads on the clock, feedback and loop lines.
 
 scripts/rules.py measures two of the kit's rules on every drawn cell as well: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside wide Metal1 to Metal5 and TopMetal2 lines (the .e and .f rules and TM2.bR). `make rules` runs it, and `make test` with it. It found capnet's Metal5 plates 0.3 um apart, where 0.6 um is asked, while signoff's DRC had passed them. The array was widened, and the item stands in signoff/pending with a reason that starts with 'tool:'.
 
@@ -125,7 +125,7 @@ benches/logic/ holds a self-checking Icarus testbench around a cycle model of th
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 19fdb9c (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with every spec item met and the four planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
+Every figure below comes from the `.ci/run` on a clean clone of commit {COMMIT} (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended {VERDICT}, with every spec item met and the six planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen, chop_pf and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -55,43 +55,47 @@ chop_ctrl:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 31.986 | 31.979 | 31.995 | transistors: extracted core, rest schematic |
+| gain, +5 and -5 mV steps, chopping | 31.04 to 32.96 V/V | 32.030 | 32.027 | 32.039 | transistors: extracted core, rest schematic |
 | input noise at 50 kHz, choppers held (.noise estimate) | at most 25 nV/rtHz | 17.70 | 14.98 | 20.98 | transistors: extracted core, rest schematic |
-| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.63 / 0.73 / 0.76 |  |  | transistors: extracted core, rest schematic, mismatch |
-| phase margin, differential loop, held | at least 55 deg | 89.3 | 90.0 | 88.6 | transistors: extracted core, rest schematic |
-| phase margin, common-mode loop, held | at least 45 deg | 86.1 | 87.6 | 84.5 | transistors: extracted core, rest schematic |
+| residual offset, worst of 8 samples at -40 / 27 / 105 C | at most 100 uV | 0.78 / 0.91 / 1.08 |  |  | transistors: extracted core, rest schematic, mismatch |
+| phase margin, differential loop, held | at least 55 deg | 88.8 | 89.5 | 88.2 | transistors: extracted core, rest schematic |
+| phase margin, common-mode loop, held | at least 45 deg | 86.0 | 87.4 | 84.4 | transistors: extracted core, rest schematic |
 | supply current, bridge excluded | at most 140 uA | 121.1 |  |  | transistors: extracted core, rest schematic |
 | model noise density against the transistors | at most 1.5 dB | 0.42 | 0.40 | 0.44 | model and transistors |
 | input noise 0.1 to 10 Hz (stretch) | at most 0.15 uVrms | 0.053 | 0.045 | 0.063 | model |
-| output ripple without mismatch (stretch) | at most 30 mV | 0.020 |  |  | transistors: extracted core, rest schematic |
-| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.032 |  |  | transistors: extracted core, rest schematic |
-| output common mode against vdd/2 | at most 100 mV | 0.50 | 1.07 | 2.23 | transistors: extracted core, rest schematic |
-| start-up, supply ramp to settled output | at most 500 us | 279.9 | 279.9 | 279.9 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
-| phase-end outputs over the last ten periods, from the third after settle's release | at most 1.6 mV | 0.499 | 0.385 | 0.691 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
-| summing nodes' common mode against vcmi after release | at most 50 mV | 0.01 | 0.55 | 0.39 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
-| held differential output | at most 10 mV | 0.062 | 0.394 | 0.663 | transistors: extracted core, rest schematic |
-| ripple at 50 kHz with mismatch, each of 24 runs, from ready | at most 2 mV | 0.711 |  |  | transistors: extracted core, rest schematic, mismatch |
-| phase-end difference with mismatch, same runs | at most 2 mV | 1.644 |  |  | transistors: extracted core, rest schematic, mismatch |
-| ripple at the end of the +5 mV gain run | at most 2 mV | 0.0046 | 0.0016 | 0.0129 | transistors: extracted core, rest schematic |
-| gain with rrl_en low | 31.04 to 32.96 V/V | 31.961 |  |  | transistors: extracted core, rest schematic |
-| integrator phase margin, differential / common mode | at least 60 deg | 78.9 / 73.3 | 77.6 / 74.1 | 79.9 / 71.9 | schematic block |
+| output ripple without mismatch (stretch) | at most 30 mV | 0.015 |  |  | transistors: extracted core, rest schematic |
+| full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.100 |  |  | transistors: extracted core, rest schematic |
+| output common mode against vdd/2 | at most 100 mV | 0.97 | 0.75 | 3.00 | transistors: extracted core, rest schematic |
+| start-up, supply ramp in power-down to settled output | at most 500 us | 299.9 | 299.9 | 299.9 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
+| phase-end outputs over the last ten periods, from the third after settle's release | at most 1.6 mV | 0.614 | 0.532 | 0.703 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
+| summing nodes' common mode against vcmi, from one period after release, waking from power-down | at most 50 mV | 0.54 | 0.53 | 0.39 | transistors: extracted core, rest schematic, chop_ctrl's gates in Icarus |
+| held differential output | at most 10 mV | 0.0004 | 0.385 | 0.191 | transistors: extracted core, rest schematic |
+| ripple at 50 kHz with mismatch, each of 24 runs, from ready | at most 2 mV | 0.602 |  |  | transistors: extracted core, rest schematic, mismatch |
+| phase-end difference with mismatch, same runs | at most 2 mV | 1.296 |  |  | transistors: extracted core, rest schematic, mismatch |
+| ripple at the end of the +5 mV gain run | at most 2 mV | 0.0009 | 0.0079 | 0.0047 | transistors: extracted core, rest schematic |
+| gain with rrl_en low | 31.04 to 32.96 V/V | 32.022 |  |  | transistors: extracted core, rest schematic |
+| integrator phase margin, differential / common mode | at least 60 deg | 78.9 / 73.2 | 77.5 / 74.0 | 79.9 / 71.9 | schematic block |
 | loop's share of the ripple removed each half period | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 | model |
-| ripple of a 4-sigma die at ready | at most 1 mV | 0.21 | 0.47 | 0.09 | model |
+| ripple of a 4-sigma die at ready | at most 1 mV | 0.21 | 0.47 | 0.08 | model |
+| loss from the bridge's open-circuit imbalance to the pins | at most 0.1 % | 0.017 | 0.019 | 0.015 | transistors: extracted core, rest schematic |
+| boost loop gain at an edge | at most 1 | 0.973 | 0.972 | 0.973 | model |
+| standby current, pd high | at most 1 uA | 0.00052 | 0.00039 | 0.0089 | transistors: extracted core, rest schematic |
 | chop_ctrl testbench failures | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl unknown outputs after reset | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl routing and timing violations | 0 | 0 |  |  | routed block, slow and fast corners |
-| chop_ctrl setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 4.16 |  |  | routed block |
-| chop_ctrl hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 |  |  | routed block |
+| chop_ctrl setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 4.03 |  |  | routed block |
+| chop_ctrl hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.107 |  |  | routed block |
 
-Rows with one figure are taken at tt only, as the specification asks. The rows from the phase-end outputs after release down to the ripple of a 4-sigma die are the project's own, which R1, D1, R7, F2, F3 and the loop's design added. The same CI run prints these figures too:
+Rows with one figure are taken at tt only, as the specification asks. The rows from the phase-end outputs after release down to the standby current are the project's own, which R1, D1, R7, F1 to F4 and the design of the loop, the boost and the power-down added. The same CI run prints these figures too:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain against the bridge's open-circuit imbalance (V/V) | 31.848 | 31.829 | 31.870 |
-| settling after each chopper edge to 0.1 %, no mismatch (us) | 6.90 | 7.06 | 6.70 |
-| differential loop crossover, held (kHz) | 47.2 | 49.8 | 44.5 |
-| common-mode loop crossover (kHz) | 107 | 109 | 104 |
-| ready after the supply ramp (us) | 439.9 | 439.9 | 439.9 |
+| gain against the bridge's open-circuit imbalance (V/V) | 32.025 | 32.021 | 32.034 |
+| settling after each chopper edge to 0.1 %, no mismatch (us) | 0.92 | 1.36 | 2.12 |
+| largest output kick after an edge at +5 mV (mV) | 57.0 | 58.5 | 54.6 |
+| differential loop crossover, held (kHz) | 47.1 | 49.7 | 44.4 |
+| common-mode loop crossover (kHz) | 106 | 109 | 104 |
+| ready after the supply ramp (us) | 459.9 | 459.9 | 459.9 |
 | model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
 | model: loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
 | model: pseudo-resistor time constant (ms) | 12.4 | 12.6 | 11.7 |
@@ -101,16 +105,17 @@ The offset row takes eight fixed-seed mismatch samples at typical process and 3.
 
 ## Gain and input impedance
 
-The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, {RATIO} on the extracted array. The amplifier's gain at its pins is {GAIN_TT} at tt (CI).
+The gain of 32 is the ratio of capnet's 32 input units to its one feedback unit, 32.016 to 32.019 over the three corners on the extracted array. The amplifier's gain at its pins is 32.03 at tt (CI).
 
 The input capacitors are switched at 50 kHz. Without help the bridge would move each 8 pF bottom plate by the input at every chopper edge, which looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance (gain bench on commit a9aed77, before the boost). One capacitor unit Cpf from each output, through its own chopper, now moves each plate by the same step, because the output is 32 times the input and Cpf is a 32nd of Cin. The bridge then moves only Cpf and the plate's parasitic, about 0.4 pF a side.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| loss from the bridge's open-circuit imbalance to the pins (%) | {LOSS} | transistors: extracted core, rest schematic (CI) |
-| gain against the bridge's open-circuit imbalance (V/V) | {GBRIDGE} | the same |
-| input resistance a side (Mohm) | {RIN} | model, from the extracted capacitances (CI) |
-| boost loop gain at an edge, Cpf G / (Cin + Cplate + Cpf) | {LOOPGAIN} | model (CI) |
+| loss from the bridge's open-circuit imbalance to the pins (%) | 0.017 | 0.019 | 0.015 | transistors: extracted core, rest schematic (CI) |
+| gain against the bridge's open-circuit imbalance (V/V) | 32.025 | 32.021 | 32.034 | the same |
+| input resistance a side, from the loss above (Mohm) | 14.6 | 12.9 | 16.3 | the same |
+| input resistance a side, from the switched capacitance (Mohm) | 21.5 | 19.3 | 24.2 | model, from the extracted capacitances (CI) |
+| boost loop gain at an edge, Cpf G / (Cin + Cplate + Cpf) | 0.973 | 0.972 | 0.973 | model (CI) |
 
 The boost loop is positive, so its gain must stay below one, and a row holds it there at every corner. It changes nothing at DC and adds no noise, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase is the bridge's own. A bridge of higher resistance loses gain in proportion to its resistance over the input resistance above.
 
@@ -171,7 +176,7 @@ chop_ctrl passes en and hold through two-register synchronisers. While en is low
 | running | 1 | 0 | 0 | 1 | 0 | 1 |
 | held | 1 | 1 | 0 | 0 | 0 | 0 |
 
-The start-up bench (CI, every corner) ramps the supplies over 10 us with en low, so the amplifier comes up powered down. rst_n is released at 12 us and en rises at 15 us. pd falls at 80 us, chop_en rises at 100 us, settle falls at 260 us and ready rises at {READY} us. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, {TSTART} us after the supply ramp starts and {TWAKE} us after pd falls. The start-up time is therefore set by the sequence, and ready follows 10 periods after settle's release for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised gate-level netlist in Icarus, whose outputs drive pd, chop_en and settle through 1 kohm with 1 ns edges. Before the power-down, the same netlist as the kit's transistor-level standard cells gave the same times as Icarus at every corner (`make startup-cells`, doc/recorded_runs.md); that record was not run again with pd.
+The start-up bench (CI, every corner) ramps the supplies over 10 us with en low, so the amplifier comes up powered down. rst_n is released at 12 us and en rises at 15 us. pd falls at 80 us, chop_en rises at 100 us, settle falls at 260 us and ready rises at 460 us. The output is within 1 % of its final value, with its common mode within 50 mV of vdd/2, 300 us after the supply ramp starts and 220 us after pd falls. The start-up time is therefore set by the sequence, and ready follows 10 periods after settle's release for the ripple-reduction loop. chop_ctrl runs in this bench as its synthesised gate-level netlist in Icarus, whose outputs drive pd, chop_en and settle through 1 kohm with 1 ns edges. Before the power-down, the same netlist as the kit's transistor-level standard cells gave the same times as Icarus at every corner (`make startup-cells`, doc/recorded_runs.md); that record was not run again with pd.
 
 rst_n may be released at any phase of clk while en is low, because every register then already holds its reset value. en and hold may change at any time. A pulse on en shorter than one clock period may be missed. Lowering en in any state returns chop_ctrl to its reset outputs, pd high, within four periods.
 
@@ -181,10 +186,10 @@ With pd high, clkgen stops the chopper clock and holds the integrator in reset, 
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| standby current from vdd, vddd and the bias source, pd high (nA) | {STANDBY} | transistors: extracted core, rest schematic (CI, standby bench) |
+| standby current from vdd, vddd and the bias source, pd high (nA) | 0.52 | 0.39 | 8.9 | transistors: extracted core, rest schematic (CI, standby bench) |
 | output while powered down | vss | vss | vss | the same |
-| settled output after pd falls (us) | {TWAKE3} | transistors, chop_ctrl's gates in Icarus (CI, start-up bench) |
-| ready after pd falls (us) | {READYWAKE} | the same |
+| settled output after pd falls (us) | 220.0 | 220.0 | 220.0 | transistors, chop_ctrl's gates in Icarus (CI, start-up bench) |
+| ready after pd falls (us) | 380.0 | 380.0 | 380.0 | the same |
 
 The clock may keep running in power-down. The bias levels are back within 1 % of their running values 23 to 56 us after pd falls (wake block bench, `make power-down`, schematic), well inside the 160 us of settle.
 
