@@ -55,7 +55,7 @@ clkgen holds the integrator in reset (Cint shorted, its inputs on vcmi, vi = 0) 
 
 At every chopper edge each Cin bottom plate must move by the input, and without help the bridge supplies that charge through its 2.5 kohm outputs. Averaged over a period this looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance. chop_pf, a fifth chopper on the fb phases, connects outp to pfp in phase 1 and outn to pfp in phase 2 (the opposite of chop_fb), and one capacitor unit Cpf a side runs from pfp and pfn onto the Cin bottom plates cinp and cinn. Since the output is 32 times the input and Cpf is Cin/32, the output moves each plate by the step the bridge would otherwise supply, and the bridge only moves the plate's parasitic and Cpf itself. The boost changes nothing at DC and adds no output noise at the input, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase remains the bridge's own. Cpf's top plate faces cinp, so its bottom plate's parasitic hangs on the node that chop_pf drives. chop_pf's switches are a third of chop_fb's (NMOS 1 um, PMOS 2 um), and the pads on clkgen's fb lines were trimmed by chop_pf's 3.4 and 4.5 fF of gate so those lines still match in1 and in1b. capnet now holds 68 units with the two Cpf units beside the Cfb units at the centre of the array, and settle ties pfp and pfn to vcmo like the feedback plates.
 
-The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: 0.973 at tt, 0.972 at ss_cold and 0.973 at ff_hot (model bench of the CI run below).
+The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: 0.967 at every corner (model bench of the CI run below). The model takes Cpf through chop_pf in phase 1, so Cpf carries its sign, and the row's floor of 0.8 is what a 0.1 % loss to a 2.5 kohm bridge asks of the loop at the largest Cin.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
@@ -66,9 +66,9 @@ The boost is a positive loop. A step on a plate comes back through the output an
 | settling after each edge to 0.1 % of the phase-end value, without the boost (us) | 6.90 | 7.06 | 6.70 | gain bench, commit a9aed77 |
 | the same with the boost (us) | 0.92 | 1.36 | 2.12 | CI |
 | input resistance a side, from the loss with the boost (Mohm) | 14.6 | 12.9 | 16.3 | CI |
-| the same from the model's switched capacitance (Mohm) | 21.5 | 19.3 | 24.2 | CI, model |
+| the same from the model's switched capacitance (Mohm) | 17.8 | 16.3 | 19.7 | CI, model |
 
-All of these runs take the extracted core and the rest of the circuit from its schematics. The kick is a spike about 120 ns after the clock edge, inside the chopper edges' non-overlap, and the boost makes it larger. Without the boost it was followed by a tail from the charge that the bridge had yet to deliver, still above 1 mV 2.5 us after the edge. With the boost that tail is gone: at tt the output is within 1 mV of its phase-end value 0.22 us after the edge. A sampler therefore has nearly the whole half period. The model puts the loss at 0.010 to 0.013 %, about two thirds of what the gain bench finds.
+All of these runs take the extracted core and the rest of the circuit from its schematics. The kick is a spike about 120 ns after the clock edge, inside the chopper edges' non-overlap, and the boost makes it larger. Without the boost it was followed by a tail from the charge that the bridge had yet to deliver, still above 1 mV 2.5 us after the edge. With the boost that tail is gone: at tt the output is within 1 mV of its phase-end value 0.22 us after the edge. A sampler therefore has nearly the whole half period. The model puts the loss at 0.013 to 0.015 %, about four fifths of what the gain bench finds.
 
 ## Power-down
 
@@ -158,7 +158,7 @@ Every figure below comes from the `.ci/run` on a clean clone of commit {COMMIT} 
 | rrl_share, loop's share k per half period, model (own row) | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 |
 | rrl_ready_ripple, 4-sigma die at ready, model (own row) | at most 1 mV | 0.21 | 0.47 | 0.08 |
 | bridge_loss, loss from the bridge's open-circuit imbalance to the pins (own row) | at most 0.1 % | 0.017 | 0.019 | 0.015 |
-| boost_loop_gain, Cpf G / (Cin + Cplate + Cpf), model (own row) | at most 1 | 0.973 | 0.972 | 0.973 |
+| boost_loop_gain, Cpf G / (Cin + Cplate + Cpf), model (own row) | 0.8 to 1 | 0.967 | 0.967 | 0.967 |
 | standby_current, pd high, vdd, vddd and the bias source (own row) | at most 1 uA | 0.00052 | 0.00039 | 0.0089 |
 
 The same run prints figures that no row judges:
@@ -175,15 +175,15 @@ The same run prints figures that no row judges:
 | settled output after pd falls (us) | 220.0 | 220.0 | 220.0 |
 | model: in-band noise density (nV/rtHz) | 16.87 | 14.30 | 19.94 |
 | model: differential loop crossover (kHz) | 48.8 | 51.4 | 46.1 |
-| model: gain against the bridge (V/V) | 32.012 | 32.010 | 32.014 |
-| model: boost's loss to the bridge (%) | 0.0117 | 0.0130 | 0.0103 |
+| model: gain against the bridge (V/V) | 32.011 | 32.010 | 32.013 |
+| model: boost's loss to the bridge (%) | 0.0140 | 0.0153 | 0.0127 |
 | model: loop time constant (us) | 32.9 | 38.1 | 28.4 |
 | model: periods from release until a 4-sigma die is under 1 mV | 8 | 9 | 7 |
 | model: ripple left by the integrator's offset at 3 sigma, and by chop_rrl's injection (mV) | 0.81 and 0.023 | 0.78 and 0.020 | 0.83 and 0.026 |
 
 The gain against the bridge is within 0.02 % of the gain at the pins, where it was 0.4 to 0.5 % below it before the boost. The gain at the pins itself rose by about 0.14 %, of which about 0.09 % is capnet's new ratio (the Cpf units beside the xp plates) and the rest the boost, which also takes out what was left of each edge's settling at the end of a half period. With the loop on the gain is within 0.03 % of that with rrl_en low. The start-up time is set by chop_ctrl's sequence: the bench ramps the supplies in power-down with en low, en rises at 15 us and is synchronised, pd falls at 80 us, the choppers start one period later, settle is held for 8 periods and released at 260 us, and ready rises 10 periods later. settle_phase is read over the last ten periods of the 520 us start-up bench, from the third period after settle's release, and input_cm over the period from one period after the release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus; `make startup-cells`, with the same netlist as the kit's standard cells, was last run before the power-down (doc/recorded_runs.md). The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, before the boost and the power-down). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current ({FAULT_STANDBY}), and chop_pf wired in chop_fb's output order, which turns the boost into a negative loop, fails bridge_loss ({FAULT_BOOST}). capnet without one feedback via fails capnet's LVS. {CI_TIME}
+Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current ({FAULT_STANDBY}), and chop_pf's subcircuit with its c and d ports swapped, which turns the boost into a negative loop, fails boost_loop_gain ({FAULT_BOOST}). capnet without one feedback via fails capnet's LVS. {CI_TIME}
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 

@@ -78,7 +78,7 @@ chop_ctrl:
 | loop's share of the ripple removed each half period | 0.1 to 0.5 | 0.262 | 0.231 | 0.297 | model |
 | ripple of a 4-sigma die at ready | at most 1 mV | 0.21 | 0.47 | 0.08 | model |
 | loss from the bridge's open-circuit imbalance to the pins | at most 0.1 % | 0.017 | 0.019 | 0.015 | transistors: extracted core, rest schematic |
-| boost loop gain at an edge | at most 1 | 0.973 | 0.972 | 0.973 | model |
+| boost loop gain at an edge | 0.8 to 1 | 0.967 | 0.967 | 0.967 | model |
 | standby current, pd high | at most 1 uA | 0.00052 | 0.00039 | 0.0089 | transistors: extracted core, rest schematic |
 | chop_ctrl testbench failures | 0 | 0 |  |  | RTL, Icarus |
 | chop_ctrl unknown outputs after reset | 0 | 0 |  |  | RTL, Icarus |
@@ -114,10 +114,10 @@ The input capacitors are switched at 50 kHz. Without help the bridge would move 
 | loss from the bridge's open-circuit imbalance to the pins (%) | 0.017 | 0.019 | 0.015 | transistors: extracted core, rest schematic (CI) |
 | gain against the bridge's open-circuit imbalance (V/V) | 32.025 | 32.021 | 32.034 | the same |
 | input resistance a side, from the loss above (Mohm) | 14.6 | 12.9 | 16.3 | the same |
-| input resistance a side, from the switched capacitance (Mohm) | 21.5 | 19.3 | 24.2 | model, from the extracted capacitances (CI) |
-| boost loop gain at an edge, Cpf G / (Cin + Cplate + Cpf) | 0.973 | 0.972 | 0.973 | model (CI) |
+| input resistance a side, from the switched capacitance (Mohm) | 17.8 | 16.3 | 19.7 | model, from the extracted capacitances (CI) |
+| boost loop gain at an edge, Cpf G / (Cin + Cplate + Cpf) | 0.967 | 0.967 | 0.967 | model (CI) |
 
-The boost loop is positive, so its gain must stay below one, and a row holds it there at every corner. It changes nothing at DC and adds no noise, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase is the bridge's own. A bridge of higher resistance loses gain in proportion to its resistance over the input resistance above.
+The boost loop is positive, so its gain must stay below one, and a row holds it there at every corner. The same row asks at least 0.8, which is what a 0.1 % loss to a 2.5 kohm bridge asks of the loop, so a boost wired with the wrong polarity fails it. It changes nothing at DC and adds no noise, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase is the bridge's own. A bridge of higher resistance loses gain in proportion to its resistance over the input resistance above.
 
 ## Output
 

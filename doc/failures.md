@@ -125,3 +125,7 @@ Two patches in tests/faults/ stopped applying once the cells around them changed
 ## Standby bench stopped on the supply ramp
 
 In the first whole CI run with the boost and the power-down (clean clone of commit c639f7a), the standby bench stopped at ss_cold 1.7 us into the supply ramp with "timestep too small" at node ibias, which in power-down is held only by its pull and the reference diode. The bench's own runs on the power-down branch had passed, and the deck failed the same way with the bias source taken out, so the source was not the cause. The deck had ngspice's default truncation tolerance. With `trtol=1`, as every chopping deck has, it runs at all three corners (0.52, 0.39 and 8.9 nA), and with the vcmo string left uncut it reads 2.2 to 5.8 uA. With KLU as well it ran too but read 3.2 nA at ss_cold, a leakage figure at the level of the solver's current tolerance, so the deck keeps ngspice's default solver.
+
+## The boost's planted fault was first caught only by the gain bench
+
+The boost's first planted fault wired chop_pf in chop_fb's output order at the top level, and the loss row caught it (0.84 % at tt, from the first clean-clone CI run with the boost, commit c639f7a). signoff reruns a fault's row alone, and it ran the gain bench's three corners one after another at the end of CI, about 12 minutes each, which would have added more than half an hour to CI. The model now takes Cpf through chop_pf in phase 1, so Cpf carries its sign into the model's loop gain, whose row also asks at least 0.8 (what a 0.1 % loss to a 2.5 kohm bridge asks of the loop). The fault moved into chop_pf itself (its c and d ports swapped) and fails that row at every corner (-0.968) in about a minute a corner.
