@@ -72,9 +72,9 @@ All of these runs take the extracted core and the rest of the circuit from its s
 
 ## Power-down
 
-pd, at vddd level, comes from chop_ctrl, which holds it high while en is low and while rst_n is asserted. clkgen shifts it to vdd as pdh and pdhb and stops the chopper clock and holds the integrator in reset whatever chop_en does. With pdh high every current source and mirror gate is pulled to its rail (vbp to vdd, ibias, vbnc, vpr, vcmfb and the mirror gates inside rrl_int and rrl_gm to vss), both rhigh strings in bias are cut at the top, and stage2 parks outp, outn and its gates at vss. chop_ctrl keeps settle high in power-down, so the Cin plates sit on vcmo and xp and xn on vcmi, both at vss with the strings cut, and no gate floats. The chip's bias generator is expected to power down with the same signal, so the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd. The pulls are small devices whose leakage when running is 3 to 5 pA each at ff_hot (23 pA for the vbp pull), the same on both halves where they touch g2p and g2n, and the vcmo string's 20 um switch leaves vcmo 0.4 to 0.8 mV below vdd/2.
+pd, at vddd level, comes from chop_ctrl, which holds it high while en is low and while rst_n is asserted. clkgen shifts it to vdd as pdh and pdhb and stops the chopper clock and holds the integrator in reset whatever chop_en does. With pdh high every current source and mirror gate is pulled to its rail (vbp to vdd, ibias, vbnc, vpr, vcmfb and the mirror gates inside rrl_int and rrl_gm to vss), both rhigh strings in bias are cut at the top, and stage2 parks outp, outn and its gates at vss. chop_ctrl keeps settle high in power-down, so the Cin plates sit on vcmo and xp and xn on vcmi, both at vss with the strings cut, and no gate floats. The chip's bias generator is expected to power down with the same signal, so the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd. The pulls are small devices whose leakage when running is 3 to 5 pA each at ff_hot (23 pA for the vbp pull), the same on both halves where they touch g2p and g2n, and the vcmo string's 20 um switch leaves vcmo 0.4 to 0.8 mV below vdd/2 (the same runs).
 
-On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual sequence, and the 8 settling periods cover the bias start (vcmi and vcmo within 1 % after 23 to 56 us, wake block bench of `make power-down`). The start-up bench ramps the supplies in power-down and wakes on en, so its rows hold for a wake.
+On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual sequence, and the 8 settling periods cover the bias start (vcmi and vcmo within 1 % after 23 to 56 us, `make power-down` on commit 22f8174, schematic, doc/recorded_runs.md). The start-up bench ramps the supplies in power-down and wakes on en, so its rows hold for a wake.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
@@ -187,7 +187,7 @@ Seven planted faults are caught: stage2's output sources drawn at twice their wi
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 
-doc/recorded_runs.md keeps the runs outside CI with their commands: the start-up bench with chop_ctrl's standard cells as transistors, the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, three rows for what the plan still has to build (the input-impedance boost, the power-down and the drawing of the rest of the amplifier), and a row for CI's time.
+doc/recorded_runs.md keeps the runs outside CI with their commands: the start-up bench with chop_ctrl's standard cells as transistors, the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, a row for what the plan still has to build (the drawing of the rest of the amplifier), and a row for CI's time.
 
 ![Differential output at tt](doc/output_tt.png)
 
@@ -205,7 +205,7 @@ The tests (the layout and its own rule check, the project's pytest suite, then `
 
 Both install the Python packages they use into a virtual environment under build/venv the first time (`make setup`). CI runs `.ci/run`, which installs what the project uses from Debian's packages and then runs `make test`.
 
-Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make startup-cells` (the start-up bench with chop_ctrl's standard cells as transistors), `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make r4` (hold and exit through chop_ctrl), `make model-records` (the model's long records), `make clkgen`, `make r3`, `make r5`, `make stress`, and for the ripple-reduction loop `make recovery` (a full-scale step while the loop runs), `make rrl-off` (the 24 offset runs with rrl_en low) and `make f5` (the integrator's inputs under leakage at 105 C). `make plots` writes the datasheet's plots from the spec folder of a whole `signoff run`.
+Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make startup-cells` (the start-up bench with chop_ctrl's standard cells as transistors), `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make r4` (hold and exit through chop_ctrl), `make model-records` (the model's long records), `make clkgen`, `make r3`, `make r5`, `make stress`, for the ripple-reduction loop `make recovery` (a full-scale step while the loop runs), `make rrl-off` (the 24 offset runs with rrl_en low) and `make f5` (the integrator's inputs under leakage at 105 C), and for the power-down `make power-down` (clkgen's pd path on fast and slow supply ramps, and the wake's bias levels and stage currents). `make plots` writes the datasheet's plots from the spec folder of a whole `signoff run`.
 
 ## Tools
 

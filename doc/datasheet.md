@@ -191,7 +191,7 @@ With pd high, clkgen stops the chopper clock and holds the integrator in reset, 
 | settled output after pd falls (us) | 220.0 | 220.0 | 220.0 | transistors, chop_ctrl's gates in Icarus (CI, start-up bench) |
 | ready after pd falls (us) | 380.0 | 380.0 | 380.0 | the same |
 
-The clock may keep running in power-down. The bias levels are back within 1 % of their running values 23 to 56 us after pd falls (wake block bench, `make power-down`, schematic), well inside the 160 us of settle.
+The clock may keep running in power-down. The bias levels are back within 1 % of their running values 23 to 56 us after pd falls (wake block bench, `make power-down` on commit 22f8174, schematic), well inside the 160 us of settle.
 
 ## Held mode
 

@@ -398,6 +398,18 @@ Run: `make recovery` on commit f18b649, extracted core, no mismatch. That commit
 
 Three of the 24 loop-off runs stopped with "timestep too small" (27 C sample 8 at 10 us, 105 C samples 3 and 4 at 360 us), so the loop-off column holds 21 runs. Run on commit f18b649, whose decks had ngspice's default truncation tolerance, which these stops led us to drop (doc/failures.md); it was not run again. Extracted core, mismatch.
 
+## Power-down: clkgen's pd path and the wake
+
+`make power-down` runs two block benches at tt, ss_cold and ff_hot (schematic, no mismatch). benches/blocks/clkgen_pd.sp ramps the supplies over 10 us and over 10 ms, and once with vddd arriving 50 us after vdd, with pd high. pdh came up above 0.998 of vdd every time, no chopper gate switched while pd was high, rst stayed high, and both recovered when pd fell. benches/blocks/wake.sp ramps the supplies with pd high and lowers pd at 40 us with the bias source on, the clock stopped and settle high. The times to within 1 % of the running value, from pd's fall, were:
+
+| corner | vbp | vbnc | vcmi | vcmo | vpr | stage1 | stage2 | cmfb | rrl_int | rrl_gm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (us) | 0.7 | 0.8 | 39 | 33 | 44 | 1.0 | 1.0 | 0.9 | 15.4 | 1.0 |
+| ss_cold (us) | 0.7 | 0.8 | 56 | 50 | 69 | 4.3 | 0.9 | 0.9 | 15.0 | 4.0 |
+| ff_hot (us) | 0.7 | 0.9 | 28 | 23 | 29 | 1.0 | 1.0 | 1.0 | 16.1 | 1.0 |
+
+Each stage current is one device's drain current (the tail or a load unit). chop_ctrl releases settle 9 periods (180 us) after pd falls, so every level is back before the release. In the same runs the power-down pulls leaked 3 to 5 pA each at ff_hot when running (23 pA for the vbp pull), the two on g2p and g2n alike, and vcmo sat 0.36, 0.49 and 0.78 mV below vdd/2 at ss_cold, tt and ff_hot. Run: `make power-down` on commit 22f8174, before the boost was merged, schematic; not run again after it.
+
 ## Not run
 
 The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. The hold and exit ran at ff_hot only.
