@@ -413,3 +413,5 @@ Each stage current is one device's drain current (the tail or a load unit). chop
 ## Not run
 
 The stage-1 noise share was run at ff_hot only, and the input window at ss_cold only, both on the schematic. The gate stress covers one input (+5 mV), one supply ramp and five chopping periods at ff_hot, on the schematic, without mismatch, supply steps or a hold. The crossings ran without mismatch. The 24-sample spread ran at 27 C only (the locked offset row takes eight samples at each of -40, 27 and 105 C). The bleed runs stand in for the seconds the real pseudo-resistors take on the transistors, and the model carries the approach itself. The hold and exit ran at ff_hot only.
+
+The start-up with chop_ctrl's standard cells and the hold and exit were last run before the power-down and the boost. The power-down block benches ran before the boost was merged, on the schematic and without mismatch, and the standby current in CI is without mismatch too. The crossings, the spreads, the gate stress and the recovery after a step were not run again with the boost and the power-down.
