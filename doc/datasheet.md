@@ -125,7 +125,7 @@ At full scale (plus and minus 10 mV at the bridge) the differential output is pl
 
 ![Output at plus and minus full scale](fullscale_tt.png)
 
-The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). At +10 mV each chopper edge kicks the output by 70 mV about 114 ns after the clock edge, which has passed within 1.2 % 0.73 us after the edge (fullscale run of the CI of dca43ef, before the loop; not measured again). The output settles within 0.1 % of its phase-end value 6.7 to 7.1 us after each edge (gain bench, CI, every corner). With the ripple-reduction loop running a sampler may take one sample in the last 2 us of each half period (next section). With rrl_en low it must average whole chopper periods, because with mismatch the two half periods differ.
+The plot shows the differential output at plus and minus 10 mV at tt (fullscale bench of the CI run, extracted core, no mismatch). Each chopper edge kicks the output about 120 ns after the clock edge, inside the choppers' non-overlap: by 57.0, 58.5 and 54.6 mV at +5 mV at tt, ss_cold and ff_hot (gain bench, CI), against 32.3, 34.0 and 30.7 mV before the boost (gain bench on commit a9aed77). Before the boost the kick was followed by a tail from the charge that the bridge still had to deliver, above 1 mV until 2.5 us after the edge. With the boost the output is within 1 mV 0.22 us after the edge at tt, and within 0.1 % of its phase-end value 0.92, 1.36 and 2.12 us after it (gain bench, CI), where it took 6.7 to 7.1 us before. With the ripple-reduction loop running a sampler may take one sample in the last 2 us of each half period (next section). With rrl_en low it must average whole chopper periods, because with mismatch the two half periods differ.
 
 ## Ripple with mismatch
 
@@ -143,7 +143,7 @@ The loop-on figures are CI's. The loop-off figures come from `make rrl-off` on c
 
 What the loop leaves is about the integrator's own input offset (0.27 mV sigma from its device areas, model), because the loop settles where its sense charge cancels that offset at every chopper edge. The phase-end outputs then differ by about twice that offset. Each half period the loop removes a share k of the ripple that is left, 0.231 at ss_cold, 0.262 at tt and 0.297 at ff_hot, which is a time constant of 38, 33 and 28 us (model, CI). A die at 4 sigma of the first stage's offset starts with about 69 mV of ripple when settle is released, and chop_ctrl raises ready 10 periods later, when the model leaves 0.47 mV of it at ss_cold and 0.09 mV at ff_hot.
 
-With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, 0.82 mV at the output or 26 uV referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 7 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
+With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, 0.82 mV at the output or 26 uV referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 2.2 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
 
 An input step is taken by the loop for ripple until the integrator has seen the output settle. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 150 us at tt, 170 us at ss_cold and 130 us at ff_hot, with up to 113 mV between them on the way (`make recovery` on commit f18b649, extracted core, no mismatch).
 
