@@ -78,7 +78,7 @@ On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual 
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| standby current from vdd, vddd and the bias source, pd high (nA) | 0.52 | {SS_STANDBY} | 8.9 | CI, standby bench |
+| standby current from vdd, vddd and the bias source, pd high (nA) | 0.52 | 0.39 | 8.9 | CI, standby bench |
 | settled output after pd falls (us) | 220.0 | 220.0 | 220.0 | CI, start-up bench |
 | ready after pd falls (us) | 380.0 | 380.0 | 380.0 | CI, start-up bench |
 
@@ -90,7 +90,7 @@ One short script, layout/core.py, draws the core from the kit's own device gener
 
 ![Drawn core](doc/core_layout.png)
 
-Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit {COMMIT} (extracted layout). cmfb grew by its power-down pull and capnet by the boost units; the ratio moved from 31.987 to 32.017 because the Cpf top plates sit beside the xp plates (cinp to xp rose from 42.0 to 44.5 fF).
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit e0609bd (extracted layout). cmfb grew by its power-down pull and capnet by the boost units; the ratio moved from 31.987 to 32.017 because the Cpf top plates sit beside the xp plates (cinp to xp rose from 42.0 to 44.5 fF).
 
 | cell | area (um2) | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ benches/logic/ holds a self-checking Icarus testbench around a cycle model of th
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit {COMMIT} (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended {VERDICT}, with every spec item met and the six planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen, chop_pf and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
+Every figure below comes from the `.ci/run` on a clean clone of commit e0609bd (build/signoff/towchop/spec/values.csv of that run), at tt, ss_cold and ff_hot unless the row is taken at fewer corners. `signoff run signoff/towchop.toml` ended SIGNOFF PASS, with every spec item met and the six planted faults of that configuration caught. The five drawn cells are simulated from their extraction, and bias, stage2, chop_mid, clkgen, chop_pf and the loop's three cells from their schematics, which is why signoff marks every transistor row "met on the schematic": the whole circuit is not drawn yet. Held-mode noise and phase margins run without mismatch. The offset rows take eight fixed-seed mismatch samples at tt and 3.3 V, at -40, 27 and 105 C. Every chopping bench runs with rrl_en high, the product's default mode, and averages or reads its ten periods from ready on, except where a row says otherwise. doc/datasheet.md gives the same figures for the integrator.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ Every figure below comes from the `.ci/run` on a clean clone of commit {COMMIT} 
 | pm_dm, differential loop held | at least 55 deg | 88.8 | 89.5 | 88.2 |
 | pm_cm, common-mode loop held | at least 45 deg | 86.0 | 87.4 | 84.4 |
 | supply_current | at most 140 uA | 121.1 | | |
-| model_noise, model against the transistor estimate | at most 1.5 dB | 0.42 | 0.40 | 0.44 |
+| model_noise, model against the transistor estimate | at most 1.5 dB | 0.41 | 0.40 | 0.44 |
 | noise_lf, 0.1 to 10 Hz from the model (stretch) | at most 0.15 uVrms | 0.053 | | |
 | ripple without mismatch (stretch) | at most 30 mV | 0.015 | | |
 | fullscale, +10 and -10 mV | at most 3 % | 0.100 | | |
@@ -183,7 +183,7 @@ The same run prints figures that no row judges:
 
 The gain against the bridge is within 0.02 % of the gain at the pins, where it was 0.4 to 0.5 % below it before the boost. The gain at the pins itself rose by about 0.14 %, of which about 0.09 % is capnet's new ratio (the Cpf units beside the xp plates) and the rest the boost, which also takes out what was left of each edge's settling at the end of a half period. With the loop on the gain is within 0.03 % of that with rrl_en low. The start-up time is set by chop_ctrl's sequence: the bench ramps the supplies in power-down with en low, en rises at 15 us and is synchronised, pd falls at 80 us, the choppers start one period later, settle is held for 8 periods and released at 260 us, and ready rises 10 periods later. settle_phase is read over the last ten periods of the 520 us start-up bench, from the third period after settle's release, and input_cm over the period from one period after the release. The start-up bench runs chop_ctrl's gate-level netlist in Icarus; `make startup-cells`, with the same netlist as the kit's standard cells, was last run before the power-down (doc/recorded_runs.md). The phase-end difference is largest right after the release, where the loop is still taking back what the output's step left: 1.3 mV at ff_hot in the first whole period after it, halving every period (start-up bench of a clean-clone CI run of commit 5cfffec, before the boost and the power-down). The model's crossover lies within 4 % of the stability bench's. chop_ctrl's setup slack is that of the 5 ns bound on its asynchronous inputs; its clocked paths have about 9.9 us.
 
-Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current ({FAULT_STANDBY}), and chop_pf's subcircuit with its c and d ports swapped, which turns the boost into a negative loop, fails boost_loop_gain ({FAULT_BOOST}). capnet without one feedback via fails capnet's LVS. {CI_TIME}
+Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current (2.2 to 5.8 uA over the three corners), and chop_pf's subcircuit with its c and d ports swapped, which turns the boost into a negative loop, fails boost_loop_gain (-0.968 at every corner). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 34.0 minutes on 8 cores and 205.6 core-minutes (user and system time of everything it ran), of which towchop's configuration took 1875 s of wall time and 202 core-minutes, and its planted faults 193 s. Its transient runs took 116 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 4.8 minutes each), 41 for the four gain runs, 11 for the three start-up runs, 8 for the full-scale run, 6.7 for the ripple and supply runs and 0.6 for the three standby runs. That is over the 30 minutes and 150 core-minutes asked of this revision and the 100 core-minutes that CI aims at, and stands in signoff/pending. The boost and the power-down added 53 transistors to the 447 of the circuit and a larger capnet extraction, and a 120 us piece of the offset deck took 105 s against 83 s on the same machine and load (6 % more time points, the rest the devices). The machine also shares its 8 cores badly: one copy of that piece ran in 71.5 s alone, 86 s with four copies and 118 s with eight, so eight jobs give 1.46 times the throughput of four while each costs 1.4 times the CPU. Looser time steps would help most, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, the trapezoidal method, and `trtol=2`) lost runs to "timestep too small" (doc/failures.md). The boost's planted fault was first caught by the loss row, whose gain runs signoff ran one corner after another at the end of CI, about 12 minutes each, so it now fails the model's loop-gain row instead.
 
 With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
 

@@ -6,7 +6,7 @@ A positive-feedback capacitor from each output moves the input capacitors' botto
 
 A small controller, chop_ctrl, runs on the digital supply and sequences the amplifier: it powers it down while disabled, resets the capacitors after enable and after every hold, and tells the system when the output is valid.
 
-Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen, chop_pf and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised gate-level netlist in Icarus. "CI" means the `.ci/run` on a clean clone of commit {COMMIT}.
+Every figure below names the run that made it and whether it comes from the schematic, the extracted core or the model. The core (chop_in, chop_fb, capnet, stage1 and cmfb) is drawn and simulated from its extraction. bias, stage2, chop_mid, clkgen, chop_pf and the ripple-reduction loop's cells are simulated from their schematics with estimated wire loads, and chop_ctrl from its synthesised gate-level netlist in Icarus. "CI" means the `.ci/run` on a clean clone of commit e0609bd.
 
 ## Operating conditions
 
@@ -61,7 +61,7 @@ chop_ctrl:
 | phase margin, differential loop, held | at least 55 deg | 88.8 | 89.5 | 88.2 | transistors: extracted core, rest schematic |
 | phase margin, common-mode loop, held | at least 45 deg | 86.0 | 87.4 | 84.4 | transistors: extracted core, rest schematic |
 | supply current, bridge excluded | at most 140 uA | 121.1 |  |  | transistors: extracted core, rest schematic |
-| model noise density against the transistors | at most 1.5 dB | 0.42 | 0.40 | 0.44 | model and transistors |
+| model noise density against the transistors | at most 1.5 dB | 0.41 | 0.40 | 0.44 | model and transistors |
 | input noise 0.1 to 10 Hz (stretch) | at most 0.15 uVrms | 0.053 | 0.045 | 0.063 | model |
 | output ripple without mismatch (stretch) | at most 30 mV | 0.015 |  |  | transistors: extracted core, rest schematic |
 | full scale, +10 and -10 mV, error against 32 x input | at most 3 % | 0.100 |  |  | transistors: extracted core, rest schematic |
