@@ -185,7 +185,7 @@ The gain against the bridge is within 0.02 % of the gain at the pins, where it w
 
 Seven planted faults are caught: stage2's output sources drawn at twice their width fail the supply row, the pseudo-resistor replica drawn 1 um wide instead of 100 um fails the noise row at ff_hot, hold taken from the first synchroniser register fails the logic bench, rrl_int's common-mode mirror drawn ten times too wide fails rrl_int_pm_cm at every corner, the vcmo string left without its power-down switch fails standby_current (2.2 to 5.8 uA over the three corners), and chop_pf's subcircuit with its c and d ports swapped, which turns the boost into a negative loop, fails boost_loop_gain (-0.968 at every corner). capnet without one feedback via fails capnet's LVS. The whole `.ci/run` took 34.0 minutes on 8 cores and 205.6 core-minutes (user and system time of everything it ran), of which towchop's configuration took 1875 s of wall time and 202 core-minutes, and its planted faults 193 s. Its transient runs took 116 core-minutes for the 24 offset runs of 22 periods (two of settle, ten to ready, ten averaged, about 4.8 minutes each), 41 for the four gain runs, 11 for the three start-up runs, 8 for the full-scale run, 6.7 for the ripple and supply runs and 0.6 for the three standby runs. That is over the 30 minutes and 150 core-minutes asked of this revision and the 100 core-minutes that CI aims at, and stands in signoff/pending. The boost and the power-down added 53 transistors to the 447 of the circuit and a larger capnet extraction, and a 120 us piece of the offset deck took 105 s against 83 s on the same machine and load (6 % more time points, the rest the devices). The machine also shares its 8 cores badly: one copy of that piece ran in 71.5 s alone, 86 s with four copies and 118 s with eight, so eight jobs give 1.46 times the throughput of four while each costs 1.4 times the CPU. Looser time steps would help most, but every setting tried (ngspice's default truncation tolerance with a 1 us tmax, with and without KLU, the trapezoidal method, and `trtol=2`) lost runs to "timestep too small" (doc/failures.md). The boost's planted fault was first caught by the loss row, whose gain runs signoff ran one corner after another at the end of CI, about 12 minutes each, so it now fails the model's loop-gain row instead.
 
-With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.71 mV and the phase-end outputs differ by at most 1.64 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 26 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 0.76 uV or less.
+With mismatch every die carries its first stage's offset as a 50 kHz wave at the output, and the ripple-reduction loop removes it before ready. Over the 24 offset runs of the CI run the ripple from ready is at most 0.60 mV and the phase-end outputs differ by at most 1.30 mV. The same runs with rrl_en low (`make rrl-off` on commit f18b649, 21 of the 24 runs, the other three stopped with a simulator error) give a ripple of up to 31.4 mV and phase-end differences of up to 65.5 mV. What the loop leaves is about the integrator's own offset, so one sample per phase, taken at the end of the phase, lies within 20 uV of the period average at the input, where it was 1.6 mV before the loop. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 130 to 170 us (`make recovery` on commit f18b649, tt, ss_cold and ff_hot, no mismatch). The residual offset, averaged over whole periods, stays at 1.08 uV or less.
 
 doc/recorded_runs.md keeps the runs outside CI with their commands: the start-up bench with chop_ctrl's standard cells as transistors, the crossings of the ranges (every row holds), the 24-sample spread at 27 C, the gain over eight samples (31.928 to 32.003), the clock edges with the drawn choppers, the stage-1 noise shares and input window, the gate stress at 3.6 V, the ripple through the bleed, the hold and exit through chop_ctrl, the model's long records, and for the ripple-reduction loop its blocks, the integrator's inputs under leakage (F5), the recovery after a step and the 24 runs with the loop off. The crossings, spreads, bleed, hold and stress records predate the loop and were not run again on it. signoff/pending holds a 'tool:' row for the wide-metal rule that signoff's DRC passed, where the project's own check stands in, a row for what the plan still has to build (the drawing of the rest of the amplifier), and a row for CI's time.
 

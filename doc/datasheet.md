@@ -133,17 +133,17 @@ With mismatch the first stage's offset leaves the first stage as a DC current, w
 
 | over the 24 mismatched offset runs (tt, 3.3 V, 8 samples at -40, 27 and 105 C), from ready | loop on | loop off (rrl_en low) |
 |---|---|---|
-| ripple at 50 kHz, peak of the fundamental | 0.064 to 0.711 mV | 0.27 to 31.4 mV (21 of 24 runs) |
-| outputs at the end of phase 1 against phase 2 | up to 1.644 mV | up to 65.5 mV |
-| residual offset, averaged over ten whole periods | up to 0.76 uV | up to 1.43 uV |
+| ripple at 50 kHz, peak of the fundamental | 0.018 to 0.602 mV | 0.27 to 31.4 mV (21 of 24 runs) |
+| outputs at the end of phase 1 against phase 2 | up to 1.296 mV | up to 65.5 mV |
+| residual offset, averaged over ten whole periods | up to 1.08 uV | up to 1.43 uV |
 
-The loop-on figures are CI's. The loop-off figures come from `make rrl-off` on commit f18b649, the same runs with rrl_en low, of which three stopped with a simulator error and 21 are counted (doc/recorded_runs.md). Both are transistors with the extracted core and mismatch.
+The loop-on figures are CI's. The loop-off figures come from `make rrl-off` on commit f18b649, before the boost and the power-down, the same runs with rrl_en low, of which three stopped with a simulator error and 21 are counted (doc/recorded_runs.md). Both are transistors with the extracted core and mismatch.
 
 ![Offset and ripple over 24 mismatch samples](offset_spread.png)
 
 What the loop leaves is about the integrator's own input offset (0.27 mV sigma from its device areas, model), because the loop settles where its sense charge cancels that offset at every chopper edge. The phase-end outputs then differ by about twice that offset. Each half period the loop removes a share k of the ripple that is left, 0.231 at ss_cold, 0.262 at tt and 0.297 at ff_hot, which is a time constant of 38, 33 and 28 us (model, CI). A die at 4 sigma of the first stage's offset starts with about 69 mV of ripple when settle is released, and chop_ctrl raises ready 10 periods later, when the model leaves 0.47 mV of it at ss_cold and 0.09 mV at ff_hot.
 
-With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, 0.82 mV at the output or 26 uV referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 2.2 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
+With the loop on, one sample per phase may be taken once ready is high. The sample at the end of a phase then lies within half the phase-end difference of the period average, 0.65 mV at the output or 20 uV referred to the input on the worst of the 24 runs. A sampler should keep clear of the first 2.2 us after each chopper edge, where the output is still settling from the edge's kick (the edge settling in the section above). With rrl_en low the ripple grows as before, to gm1 Vos1 T/(4 Cm) over 16 to 31 ms, about 52 mV for each mV of first-stage offset (model), and the system must average whole chopper periods.
 
 An input step is taken by the loop for ripple until the integrator has seen the output settle. After a +10 mV step of the bridge the phase-end outputs agree within 1 mV again after 150 us at tt, 170 us at ss_cold and 130 us at ff_hot, with up to 113 mV between them on the way (`make recovery` on commit f18b649, extracted core, no mismatch).
 
