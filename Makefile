@@ -111,11 +111,13 @@ recovery: setup layout
 rrl-off: setup layout
 	signoff sim signoff/towchop.toml offset --corner tt --samples 8 --at temp=-40,27,105 --at rrl=0 -j $(JOBS) --out $(REC)/rrl_off
 
-# power-down: clkgen's pd path on ramps of 10 us and 10 ms, and the wake's bias and stage currents
+# power-down: clkgen's pd path on ramps of 10 us and 10 ms, the wake's bias and stage currents,
+# and the pulls' leakage and vcmo while running
 power-down: setup
 	for corner in tt ss_cold ff_hot; do \
 		$(PYTHON) -m towchop.blocks clkgen_pd --corner $$corner --folder $(REC)/clkgen_pd_$$corner || exit 1; \
 		$(PYTHON) -m towchop.blocks wake --corner $$corner --folder $(REC)/wake_$$corner || exit 1; \
+		$(PYTHON) -m towchop.blocks pd_running --corner $$corner --folder $(REC)/pd_running_$$corner || exit 1; \
 	done
 
 f5: setup

@@ -72,7 +72,7 @@ All of these runs take the extracted core and the rest of the circuit from its s
 
 ## Power-down
 
-pd, at vddd level, comes from chop_ctrl, which holds it high while en is low and while rst_n is asserted. clkgen shifts it to vdd as pdh and pdhb and stops the chopper clock and holds the integrator in reset whatever chop_en does. With pdh high every current source and mirror gate is pulled to its rail (vbp to vdd, ibias, vbnc, vpr, vcmfb and the mirror gates inside rrl_int and rrl_gm to vss), both rhigh strings in bias are cut at the top, and stage2 parks outp, outn and its gates at vss. chop_ctrl keeps settle high in power-down, so the Cin plates sit on vcmo and xp and xn on vcmi, both at vss with the strings cut, and no gate floats. The chip's bias generator is expected to power down with the same signal, so the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd. The pulls are small devices whose leakage when running is 3 to 5 pA each at ff_hot (23 pA for the vbp pull), the same on both halves where they touch g2p and g2n, and the vcmo string's 20 um switch leaves vcmo 0.4 to 0.8 mV below vdd/2 (the same runs).
+pd, at vddd level, comes from chop_ctrl, which holds it high while en is low and while rst_n is asserted. clkgen shifts it to vdd as pdh and pdhb and stops the chopper clock and holds the integrator in reset whatever chop_en does. With pdh high every current source and mirror gate is pulled to its rail (vbp to vdd, ibias, vbnc, vpr, vcmfb and the mirror gates inside rrl_int and rrl_gm to vss), both rhigh strings in bias are cut at the top, and stage2 parks outp, outn and its gates at vss. chop_ctrl keeps settle high in power-down, so the Cin plates sit on vcmo and xp and xn on vcmi, both at vss with the strings cut, and no gate floats. The chip's bias generator is expected to power down with the same signal, so the benches switch their 5 uA ibias source, its 10 Mohm included, off with pd. The pulls are small devices whose leakage when running is 2.9 to 4.8 pA each at ff_hot (23 pA for the vbp pull), the same on both halves where they touch g2p and g2n, and the vcmo string's 20 um switch leaves vcmo 0.36 to 0.74 mV below vdd/2 (benches/blocks/pd_running.sp in `make power-down`, at the three corners, schematic, on the commit that adds it).
 
 On en, chop_ctrl lowers pd one period before chop_en rises, then runs its usual sequence, and the 8 settling periods cover the bias start (vcmi and vcmo within 1 % after 23 to 56 us, `make power-down` on commit 22f8174, schematic, doc/recorded_runs.md). The start-up bench ramps the supplies in power-down and wakes on en, so its rows hold for a wake.
 
@@ -205,7 +205,7 @@ The tests (the layout and its own rule check, the project's pytest suite, then `
 
 Both install the Python packages they use into a virtual environment under build/venv the first time (`make setup`). CI runs `.ci/run`, which installs what the project uses from Debian's packages and then runs `make test`.
 
-Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make startup-cells` (the start-up bench with chop_ctrl's standard cells as transistors), `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make r4` (hold and exit through chop_ctrl), `make model-records` (the model's long records), `make clkgen`, `make r3`, `make r5`, `make stress`, for the ripple-reduction loop `make recovery` (a full-scale step while the loop runs), `make rrl-off` (the 24 offset runs with rrl_en low) and `make f5` (the integrator's inputs under leakage at 105 C), and for the power-down `make power-down` (clkgen's pd path on fast and slow supply ramps, and the wake's bias levels and stage currents). `make plots` writes the datasheet's plots from the spec folder of a whole `signoff run`.
+Longer runs are make targets outside CI, and doc/recorded_runs.md keeps their figures: `make startup-cells` (the start-up bench with chop_ctrl's standard cells as transistors), `make crossings` and `make spreads` (crossings of the ranges and mismatch spreads), `make e1` and `make r2` (the ripple through a fast bleed of the summing nodes), `make r4` (hold and exit through chop_ctrl), `make model-records` (the model's long records), `make clkgen`, `make r3`, `make r5`, `make stress`, for the ripple-reduction loop `make recovery` (a full-scale step while the loop runs), `make rrl-off` (the 24 offset runs with rrl_en low) and `make f5` (the integrator's inputs under leakage at 105 C), and for the power-down `make power-down` (clkgen's pd path on fast and slow supply ramps, the wake's bias levels and stage currents, and the pulls' leakage and vcmo while running). `make plots` writes the datasheet's plots from the spec folder of a whole `signoff run`.
 
 ## Tools
 

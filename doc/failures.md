@@ -116,7 +116,7 @@ With the boost and the power-down in, the offset deck was tried once more with `
 
 ## Power-down switch in the vcmo string
 
-The vcmo string is cut at its top by a PMOS driven from pdh. A 10 um switch left vcmo 0.7 to 1.6 mV below vdd/2 when running, because its on-resistance sits in series with the upper half of the string only. It is now 20 um in two fingers (about 0.3 kohm), which leaves vcmo 0.4 to 0.8 mV low (wake block bench, `make power-down`).
+The vcmo string is cut at its top by a PMOS driven from pdh. A 10 um switch left vcmo 0.7 to 1.6 mV below vdd/2 when running, because its on-resistance sits in series with the upper half of the string only. It is now 20 um in two fingers (about 0.3 kohm), which leaves vcmo 0.36 to 0.74 mV low (benches/blocks/pd_running.sp, `make power-down`, schematic).
 
 ## Planted faults that stopped applying
 

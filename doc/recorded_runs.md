@@ -408,7 +408,9 @@ Three of the 24 loop-off runs stopped with "timestep too small" (27 C sample 8 a
 | ss_cold (us) | 0.7 | 0.8 | 56 | 50 | 69 | 4.3 | 0.9 | 0.9 | 15.0 | 4.0 |
 | ff_hot (us) | 0.7 | 0.9 | 28 | 23 | 29 | 1.0 | 1.0 | 1.0 | 16.1 | 1.0 |
 
-Each stage current is one device's drain current (the tail or a load unit). chop_ctrl releases settle 9 periods (180 us) after pd falls, so every level is back before the release. In the same runs the power-down pulls leaked 3 to 5 pA each at ff_hot when running (23 pA for the vbp pull), the two on g2p and g2n alike, and vcmo sat 0.36, 0.49 and 0.78 mV below vdd/2 at ss_cold, tt and ff_hot. Run: `make power-down` on commit 22f8174, before the boost was merged, schematic; not run again after it.
+Each stage current is one device's drain current (the tail or a load unit). chop_ctrl releases settle 9 periods (180 us) after pd falls, so every level is back before the release. Run: `make power-down` on commit 22f8174, before the boost was merged, schematic; not run again after it.
+
+benches/blocks/pd_running.sp, added to `make power-down` later, takes the whole amplifier's operating point with pd low, the choppers stopped and settle high (schematic, after the boost was merged). The pulls' drain currents, off, are 2.9 to 4.8 pA each at ff_hot (g2p and g2n 2.93 pA alike), 23 pA for the PMOS on vbp, and under 0.05 pA at tt. vcmo sits 0.49, 0.36 and 0.74 mV below vdd/2 at tt, ss_cold and ff_hot. The clkgen_pd and wake benches were not run again with it.
 
 ## Not run
 
