@@ -53,7 +53,7 @@ clkgen holds the integrator in reset (Cint shorted, its inputs on vcmi, vi = 0) 
 
 ## Input-impedance boost
 
-At every chopper edge each Cin bottom plate must move by the input, and without help the bridge supplies that charge through its 2.5 kohm outputs. Averaged over a period this looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance. chop_pf, a fifth chopper on the fb phases, connects outp to pfp in phase 1 and outn to pfp in phase 2 (the opposite of chop_fb), and one capacitor unit Cpf a side runs from pfp and pfn onto the Cin bottom plates cinp and cinn. Since the output is 32 times the input and Cpf is Cin/32, the output moves each plate by the step the bridge would otherwise supply, and the bridge only moves the plate's parasitic and Cpf itself. The boost changes nothing at DC and adds no output noise at the input, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase remains the bridge's own. Cpf's top plate faces cinp, so its bottom plate's parasitic hangs on the node that chop_pf drives. chop_pf's switches are a third of chop_fb's (NMOS 1 um, PMOS 2 um), and the pads on clkgen's fb lines were trimmed by chop_pf's 3.4 and 4.5 fF of gate so those lines still match in1 and in1b. capnet now holds 68 units with the two Cpf units beside the Cfb units at the centre of the array, and settle ties pfp and pfn to vcmo like the feedback plates.
+At every chopper edge each Cin bottom plate must move by the input, and without help the bridge supplies that charge through its 2.5 kohm outputs. Averaged over a period this looks like about 625 kohm a side and took 0.43 % (tt), 0.47 % (ss_cold) and 0.39 % (ff_hot) off the gain against the bridge's open-circuit imbalance. chop_pf, a fifth chopper on the fb phases, connects outp to pfp in phase 1 and outn to pfp in phase 2 (the opposite of chop_fb), and one capacitor unit Cpf a side runs from pfp and pfn onto the Cin bottom plates cinp and cinn. Since the output is 32 times the input and Cpf is Cin/32, the output moves each plate by the step the bridge would otherwise supply, and the bridge only moves the plate's parasitic and Cpf itself. The boost changes nothing at DC and adds no output noise at the input, because the bridge still settles each plate within tens of ns and the plate's voltage at the end of each phase remains the bridge's own. Cpf's top plate faces cinp, so its bottom plate's parasitic hangs on the node that chop_pf drives. chop_pf's switches are a third of chop_fb's (NMOS 1 um, PMOS 2 um), and the pads on clkgen's fb lines were trimmed by chop_pf's 3.4 and 4.5 fF of gate (benches/blocks/chop_gates.sp at tt, schematic) so those lines still match in1 and in1b. capnet now holds 68 units with the two Cpf units beside the Cfb units at the centre of the array, and settle ties pfp and pfn to vcmo like the feedback plates.
 
 The boost is a positive loop. A step on a plate comes back through the output and Cpf scaled by Cpf G / (Cin + Cplate + Cpf), which the model reads from capnet's and chop_in's extracted capacitances and holds below one in a row of its own: 0.967 at every corner (model bench of the CI run below). The model takes Cpf through chop_pf in phase 1, so Cpf carries its sign, and the row's floor of 0.8 is what a 0.1 % loss to a 2.5 kohm bridge asks of the loop at the largest Cin.
 
@@ -90,7 +90,7 @@ One short script, layout/core.py, draws the core from the kit's own device gener
 
 ![Drawn core](doc/core_layout.png)
 
-Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit e0609bd (extracted layout). cmfb grew by its power-down pull and capnet by the boost units; the ratio moved from 31.987 to 32.017 because the Cpf top plates sit beside the xp plates (cinp to xp rose from 42.0 to 44.5 fF).
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC with no error, an LVS match, and one row simulated on its extraction at tt, ss_cold and ff_hot. The figures below come from the `.ci/run` on a clean clone of commit e0609bd (extracted layout). cmfb grew by its power-down pull and capnet by the boost units; the ratio moved from 31.987 to 32.017 because the Cpf top plates sit beside the xp plates (cinp to xp rose from 42.0 to 44.5 fF in capnet's extraction at tt).
 
 | cell | area (um2) | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
